@@ -1,0 +1,30 @@
+* ==========================================================================
+* divra.spice  Divra soft-start reference, channel and sequencer
+* ==========================================================================
+
+.include divra_channel.spice
+
+* The sequencer runs in d_cosim, so the bench supplies the model
+* divra_sequencer (d_cosim, simulation "ivlng", the compiled sequencer).
+* Bridge delays are set here because XSPICE defaults them to 1 ns.
+.model divra_to_logic adc_bridge in_low={0.3*vddd} in_high={0.7*vddd}
++ rise_delay=1n fall_delay=1n
+.model divra_to_analog dac_bridge out_low=0 out_high={vddd} out_undef={0.5*vddd}
++ t_rise=1n t_fall=1n input_load=1f
+
+.subckt divra VDDA VDDD VSS VBG IREF CLK RST_N EN DIV0 DIV1 VSOFT PGOOD DONE
+
+XCHAN  VDDA VDDD VSS VBG IREF C0 C1 C2 C3 C4 C5 C6 SINK_EN_D RUN_D RELEASE_D
++      VSOFT PGOOD SGOOD_D divra_channel
+
+* ----------------------------------------------------------------------------
+* Sequencer
+* ----------------------------------------------------------------------------
+AIN   [CLK RST_N EN SGOOD_D DIV1 DIV0]
++     [CLK_L RST_N_L EN_L SGOOD_L DIV1_L DIV0_L] divra_to_logic
+ASEQ  [CLK_L RST_N_L EN_L SGOOD_L DIV1_L DIV0_L]
++     [C6_L C5_L C4_L C3_L C2_L C1_L C0_L SINK_EN_L RUN_L RELEASE_L DONE_L] divra_sequencer
+AOUT  [C6_L C5_L C4_L C3_L C2_L C1_L C0_L SINK_EN_L RUN_L RELEASE_L DONE_L]
++     [C6 C5 C4 C3 C2 C1 C0 SINK_EN_D RUN_D RELEASE_D DONE] divra_to_analog
+
+.ends divra

@@ -1,0 +1,71 @@
+* ==========================================================================
+* divra_channel.spice  Divra analog channel with its level shifters
+* ==========================================================================
+
+.include divider.spice
+.include vref_buffer.spice
+.include bias.spice
+.include dac_core.spice
+.include dac_switch.spice
+.include level_shifter.spice
+.include pgood_comp.spice
+.include supply_good.spice
+
+.subckt divra_channel VDDA VDDD VSS VBG IREF C0 C1 C2 C3 C4 C5 C6 SINK_EN_D RUN_D RELEASE_D
++ VSOFT PGOOD SGOOD_D
+
+* ----------------------------------------------------------------------------
+* Reference and buffer
+* ----------------------------------------------------------------------------
+XDIV   VBG VREF VPG VPGL VSS                          divider
+XBUF   VDDA VSS VREF VREFB VREFB IBUF RUN             vref_buffer
+
+* ----------------------------------------------------------------------------
+* Bias and current-sink DAC
+* ----------------------------------------------------------------------------
+XBIAS  VDDA VSS IREF NREF VBN VBC IBUF ICMP RUN SINK_EN
++      bias
+XCORE  VSS VBN NREF D0 D1 D2 D3 D4 D5 D6 VREFB VSOFT
++      dac_core
+XSW    VDDA VSS VBC D0 D1 D2 D3 D4 D5 D6 B0 B1 B2 B3 B4 B5 B6 SINK_EN RELEASE VSOFT
++      dac_switch
+
+* ----------------------------------------------------------------------------
+* Power good and supply good
+* ----------------------------------------------------------------------------
+XCMP   VDDA VSS VSOFT VPG VPGL ICMP RUN PGOOD         pgood_comp
+XSG    VDDA VDDD VSS HOLD SGOOD_D                     supply_good
+
+* ----------------------------------------------------------------------------
+* Level shifters, VDDD to VDDA
+* ----------------------------------------------------------------------------
+XLS0   VDDA VDDD VSS C0        HOLD B0      B0_N      level_shifter
+XLS1   VDDA VDDD VSS C1        HOLD B1      B1_N      level_shifter
+XLS2   VDDA VDDD VSS C2        HOLD B2      B2_N      level_shifter
+XLS3   VDDA VDDD VSS C3        HOLD B3      B3_N      level_shifter
+XLS4   VDDA VDDD VSS C4        HOLD B4      B4_N      level_shifter
+XLS5   VDDA VDDD VSS C5        HOLD B5      B5_N      level_shifter
+XLS6   VDDA VDDD VSS C6        HOLD B6      B6_N      level_shifter
+XLS7   VDDA VDDD VSS SINK_EN_D HOLD SINK_EN SINK_EN_N level_shifter
+XLS8   VDDA VDDD VSS RUN_D     HOLD RUN     RUN_N     level_shifter
+XLS9   VDDA VDDD VSS RELEASE_D HOLD RELEASE RELEASE_N level_shifter
+
+* ----------------------------------------------------------------------------
+* Estimated wire loads
+* ----------------------------------------------------------------------------
+* Lengths come from a 250 um square core with the shifters and bias at one
+* edge, at about 0.2 fF/um of Metal2 or Metal3 over field. They are removed
+* from a net once it is drawn and extracted.
+XWVBN   VBN   VSS cparasitic c=150f
+XWVBC   VBC   VSS cparasitic c=80f
+XWVSOFT VSOFT VSS cparasitic c=100f
+XWVREFB VREFB VSS cparasitic c=100f
+XWD0    D0    VSS cparasitic c=20f
+XWD1    D1    VSS cparasitic c=25f
+XWD2    D2    VSS cparasitic c=30f
+XWD3    D3    VSS cparasitic c=40f
+XWD4    D4    VSS cparasitic c=60f
+XWD5    D5    VSS cparasitic c=100f
+XWD6    D6    VSS cparasitic c=180f
+
+.ends divra_channel

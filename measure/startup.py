@@ -1,0 +1,79 @@
+# ============================================================================
+# startup.py  startup bench figures from both supply orders
+# ============================================================================
+"""Figures of the startup bench, read from $SIGNOFF_DIR.
+
+startup.dat holds two power-ups of the whole IP from a 1 ms VDDA ramp, VDDD
+first and then VDDA first; its ORDER column is 0 during the first.
+first_mv is VSOFT one clock after RELEASE rises, just before the next edge.
+final_mv is VSOFT 20 us after DONE rises. Each is the worse of the two orders.
+
+    python3 -m measure.startup [FOLDER]
+"""
+import os
+import pathlib
+import sys
+
+import numpy as np
+
+from measure.ramp import BEFORE_EDGE, midpoint, release_edge
+from measure.waveform import MeasureError, check_time, crossings, read_table, value_at
+
+ORDERS = ["vddd_first", "vdda_first"]
+COLUMNS = ["time", "vsoft", "clk", "release", "done", "order"]
+AFTER_DONE = 20e-6
+NOMINAL = 0.8
+
+
+def one_order(table):
+    time = table["time"]
+    check_time(time)
+    edges, first = release_edge(time, table["clk"], table["release"])
+    if first + 1 >= len(edges):
+        raise MeasureError("no clock edge after RELEASE rises")
+    done = crossings(time, table["done"], midpoint(table["done"], "DONE"))
+    if len(done) == 0:
+        raise MeasureError("DONE never rises")
+    return {
+        "first": value_at(time, table["vsoft"], edges[first + 1] - BEFORE_EDGE),
+        "final": value_at(time, table["vsoft"], done[0] + AFTER_DONE),
+    }
+
+
+def split(table):
+    """The two power-ups of one run, by the ORDER column."""
+    second = table["order"] > 0.5
+    parts = []
+    for order, rows in zip(ORDERS, (~second, second)):
+        if np.count_nonzero(rows) < 2:
+            raise MeasureError(f"{order}: no rows in the run")
+        parts.append({name: values[rows] for name, values in table.items()})
+    return parts
+
+
+def measure(tables):
+    results = []
+    for order, table in zip(ORDERS, tables):
+        try:
+            results.append(one_order(table))
+        except MeasureError as error:
+            raise MeasureError(f"{order}: {error}") from None
+    first = max(result["first"] for result in results)
+    final = max((result["final"] for result in results), key=lambda value: abs(value - NOMINAL))
+    return {"first_mv": first * 1e3, "final_mv": final * 1e3}
+
+
+def main(argv):
+    folder = pathlib.Path(argv[1] if len(argv) > 1 else os.environ.get("SIGNOFF_DIR", "."))
+    try:
+        figures = measure(split(read_table(folder / "startup.dat", COLUMNS)))
+    except MeasureError as error:
+        print(f"startup: {error}", file=sys.stderr)
+        return 1
+    for name, value in figures.items():
+        print(f"{name} = {value:.4f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))
