@@ -103,7 +103,7 @@ let vy_re = real({ac3}.vbn)
 let vy_im = imag({ac3}.vbn)
 let it_re = real(vthlp#branch)
 let it_im = imag(vthlp#branch)
-wrdata stability_helper.dat vx_re vx_im vy_re vy_im it_re it_im
+wrdata stability_helper100.dat vx_re vx_im vy_re vy_im it_re it_im
 
 * buffer loop at code 0
 alter ITHLP acmag = 0
@@ -122,5 +122,20 @@ let vy_im = imag({ac5}.fb)
 let it_re = real(vtbuf#branch)
 let it_im = imag(vtbuf#branch)
 wrdata stability_code0.dat vx_re vx_im vy_re vy_im it_re it_im
+
+* helper loop at code 0
+alter ITBUF acmag = 0
+alter VTHLP acmag = 1
+ac dec 40 100 1G
+alter VTHLP acmag = 0
+alter ITHLP acmag = 1
+ac dec 40 100 1G
+let vx_re = real({ac7}.vbn_bias)
+let vx_im = imag({ac7}.vbn_bias)
+let vy_re = real({ac7}.vbn)
+let vy_im = imag({ac7}.vbn)
+let it_re = real(vthlp#branch)
+let it_im = imag(vthlp#branch)
+wrdata stability_helper0.dat vx_re vx_im vy_re vy_im it_re it_im
 .endc
 .end

@@ -1,20 +1,25 @@
-Divra steps bench, channel at every code from bench sources
+Divra steps bench, channel stepped through every code from bench sources
 * ==========================================================================
-* steps.sp  static VSOFT at CODE 100 to 0, DONE and compliance
+* steps.sp  VSOFT at CODE 100 to 0 and DONE, and DAC compliance
 * ==========================================================================
 
 .lib cornerMOShv.lib mos_tt
 .lib cornerRES.lib res_typ
 .lib cornerCAP.lib cap_typ
-.include ../cells/divra_channel.spice
+.include ../cells/divider.spice
+.include ../cells/vref_buffer.spice
+.include ../cells/bias.spice
+.include ../cells/dac_core.spice
+.include ../cells/dac_switch.spice
+.include ../cells/pgood_comp.spice
+
+.option method=gear reltol=1e-4 abstol=1e-10
 
 * ----------------------------------------------------------------------------
 * Supplies and references
 * ----------------------------------------------------------------------------
 VVDDA   vdda_s  0      {vdd}
 RVDDA   vdda_s  vdda   0.5
-VVDDD   vddd_s  0      {vddd}
-RVDDD   vddd_s  vddd   0.5
 VVBG    vbg_s   0      1.2
 RVBG    vbg_s   vbg    100
 IIREF   vdda    iref   3.2u
@@ -22,54 +27,101 @@ RIREF   iref    vss_r  10Meg
 VIREFR  vss_r   0      1.0
 
 * ----------------------------------------------------------------------------
-* Code and controls at VDDD level
+* Code and controls at VDDA level
 * ----------------------------------------------------------------------------
-* VCODE sweeps the code. -1 stands for the DONE state (code 0, sink off).
-VCODE   code    0      100
-BC0     c0      0      V = {vddd} * (floor(max(V(code),0)/1  + 1e-6) - 2*floor(max(V(code),0)/2  + 1e-6))
-BC1     c1      0      V = {vddd} * (floor(max(V(code),0)/2  + 1e-6) - 2*floor(max(V(code),0)/4  + 1e-6))
-BC2     c2      0      V = {vddd} * (floor(max(V(code),0)/4  + 1e-6) - 2*floor(max(V(code),0)/8  + 1e-6))
-BC3     c3      0      V = {vddd} * (floor(max(V(code),0)/8  + 1e-6) - 2*floor(max(V(code),0)/16 + 1e-6))
-BC4     c4      0      V = {vddd} * (floor(max(V(code),0)/16 + 1e-6) - 2*floor(max(V(code),0)/32 + 1e-6))
-BC5     c5      0      V = {vddd} * (floor(max(V(code),0)/32 + 1e-6) - 2*floor(max(V(code),0)/64 + 1e-6))
-BC6     c6      0      V = {vddd} * (floor(max(V(code),0)/64 + 1e-6))
-BSINK   sink_en 0      V = V(code) > -0.5 ? {vddd} : 0
-VRUN    run     0      {vddd}
-VREL    release 0      {vddd}
+* Codes are stepped in a transient, one every tc from t1, because an
+* operating point after each code change needs hundreds of Newton
+* iterations. They drive the DAC switches directly: the level shifters,
+* which are static here, made each run four times longer, and the ramp and
+* startup benches switch them at every corner. Bit i of the down-count is
+* a square wave of period 2^(i+1) tc in the phase that code 100 sets, every
+* edge starting on a multiple of tc so that no code glitches. After code 0
+* comes DONE, then code 100 and code 0 again with VSOFT forced for
+* compliance.
+.param tc = 0.5u
+.param t1 = 4u
+.param te = 5n
+.param tdone = {t1 + 101*tc}
+.param tsweep = {tdone + 3*tc}
+VP0     p0      0      pulse(0     {vdd} {t1+1*tc}  {te} {te} {1*tc-te}  {2*tc})
+VP1     p1      0      pulse(0     {vdd} {t1+1*tc}  {te} {te} {2*tc-te}  {4*tc})
+VP2     p2      0      pulse({vdd} 0     {t1+1*tc}  {te} {te} {4*tc-te}  {8*tc})
+VP3     p3      0      pulse(0     {vdd} {t1+5*tc}  {te} {te} {8*tc-te}  {16*tc})
+VP4     p4      0      pulse(0     {vdd} {t1+5*tc}  {te} {te} {16*tc-te} {32*tc})
+VP5     p5      0      pulse({vdd} 0     {t1+5*tc}  {te} {te} {32*tc-te} {64*tc})
+VP6     p6      0      pulse({vdd} 0     {t1+37*tc} {te} {te} {64*tc-te} {128*tc})
+
+* WIN lets the count run from 2 us to code 0, HUNDRED sets code 100 for the
+* first compliance sweep
+VWIN    win     0      pwl(0 0 2u 0 {2u+te} 1 {tdone-tc/2} 1 {tdone-tc/2+te} 0)
+VHUND   hundred 0      pwl(0 0 {tsweep} 0 {tsweep+te} 1 {tsweep+9u} 1 {tsweep+9u+te} 0)
+BC0     c0      0      V = V(p0) * V(win)
+BC1     c1      0      V = V(p1) * V(win)
+BC2     c2      0      V = V(p2) * V(win) + {vdd} * V(hundred)
+BC3     c3      0      V = V(p3) * V(win)
+BC4     c4      0      V = V(p4) * V(win)
+BC5     c5      0      V = V(p5) * V(win) + {vdd} * V(hundred)
+BC6     c6      0      V = V(p6) * V(win) + {vdd} * V(hundred)
+VSINK   sink_en 0      pwl(0 0 2u 0 {2u+te} {vdd} {tdone} {vdd} {tdone+te} 0
++                          {tsweep} 0 {tsweep+te} {vdd})
+VRUN    run     0      pwl(0 0 2u 0 {2u+te} {vdd})
+VREL    release 0      pwl(0 0 {t1} 0 {t1+te} {vdd})
+
+* MARK holds the code for the post-processor, -1 in DONE, -2 afterwards
+* and -3 before the count.
+* tsweep is 56 us, and the run ends at 73.5 us.
+BCODE   code    0      V = V(sink_en) > {vdd/2} ? (V(c0) + 2*V(c1) + 4*V(c2) + 8*V(c3)
++                          + 16*V(c4) + 32*V(c5) + 64*V(c6)) / {vdd} : -1
+VPHASE  phase   0      pwl(0 -1 {t1-tc/2} -1 {t1-tc/2+te} 0 {tsweep-tc} 0 {tsweep-tc+te} 1)
+BMARK   mark    0      V = V(phase) < -0.5 ? -3 : (V(phase) > 0.5 ? -2 : V(code))
 
 * ----------------------------------------------------------------------------
-* Device under test and loads
+* Compliance: VSOFT forced from 0.8 V to 0 in 5 us, at code 100 then code 0
 * ----------------------------------------------------------------------------
-XDUT    vdda vddd 0 vbg iref c0 c1 c2 c3 c4 c5 c6 sink_en run release vsoft pgood sgood_d
-+       divra_channel
+* SWEEP is 1 during the first falling ramp and 2 during the second.
+.model force_switch sw vt=0.5 vh=0.1 ron=1 roff=1e12
+VCLOSE  close   0      pwl(0 0 {tsweep+2u} 0 {tsweep+2u+te} 1)
+SFORCE  vsoft   force  close 0 force_switch
+VFORCE  force   0      pwl(0 0.8 {tsweep+3u} 0.8 {tsweep+8u} 0 {tsweep+9.5u} 0
++                          {tsweep+10u} 0.8 {tsweep+12u} 0.8 {tsweep+17u} 0)
+VSWEEP  sweep   0      pwl(0 0 {tsweep+3u-2*te} 0 {tsweep+3u-te} 1 {tsweep+8u+te} 1
++                          {tsweep+8u+2*te} 0 {tsweep+12u-2*te} 0 {tsweep+12u-te} 2
++                          {tsweep+17u+te} 2 {tsweep+17u+2*te} 0)
+
+* ----------------------------------------------------------------------------
+* Channel, wired as divra_channel from the level-shifter outputs on
+* ----------------------------------------------------------------------------
+XDIV    vbg vref vpg vpgl 0                             divider
+XBUF    vdda 0 vref vrefb vrefb ibuf run                vref_buffer
+XBIAS   vdda 0 iref nref vbn vbc ibuf icmp run sink_en
++       bias
+XCORE   0 vbn nref d0 d1 d2 d3 d4 d5 d6 vrefb vsoft     dac_core
+XSW     vdda 0 vbc d0 d1 d2 d3 d4 d5 d6 c0 c1 c2 c3 c4 c5 c6 sink_en release vsoft
++       dac_switch
+XCMP    vdda 0 vsoft vpg vpgl icmp run pgood            pgood_comp
 XLOAD   vsoft   0      cap_cmim w=36.5u l=36.5u
 XPGOOD  pgood   0      cparasitic c=10f
 
-* Forcing source for the compliance sweep, open until then
-RFORCE  vsoft   force  1e12
-VFORCE  force   0      0.8
+* estimated wire loads, as in divra_channel
+XWVBN   vbn     0      cparasitic c=150f
+XWVBC   vbc     0      cparasitic c=80f
+XWVSOFT vsoft   0      cparasitic c=100f
+XWVREFB vrefb   0      cparasitic c=100f
+XWD0    d0      0      cparasitic c=20f
+XWD1    d1      0      cparasitic c=25f
+XWD2    d2      0      cparasitic c=30f
+XWD3    d3      0      cparasitic c=40f
+XWD4    d4      0      cparasitic c=60f
+XWD5    d5      0      cparasitic c=100f
+XWD6    d6      0      cparasitic c=180f
 
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-
-* code sweep
-dc VCODE 100 -1 -1
-let code = v(code)
-wrdata steps_codes.dat code vsoft
-
-* compliance, code 100 against code 0 with VSOFT forced
-alter RFORCE resistance = 1m
-alter VCODE dc = 100
-dc VFORCE 0 0.8 0.005
-let vforce = v(force)
-let i_code100 = -vforce#branch
-alter VCODE dc = 0
-dc VFORCE 0 0.8 0.005
-let vforce = v(force)
-let i_code0 = -vforce#branch
-let i_code100 = dc2.i_code100
-wrdata steps_compliance.dat vforce i_code100 i_code0
+save v(vsoft) v(mark) v(sweep) vforce#branch
+tran 100n 73.5u
+let i_force = -vforce#branch
+wrdata steps.dat mark vsoft sweep i_force
 .endc
 .end

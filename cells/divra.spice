@@ -6,8 +6,10 @@
 
 * The sequencer runs in d_cosim, so the bench supplies the model
 * divra_sequencer (d_cosim, simulation "ivlng", the compiled sequencer).
-* Bridge delays are set here because XSPICE defaults them to 1 ns.
-.model divra_to_logic adc_bridge in_low={0.3*vddd} in_high={0.7*vddd}
+* Bridge delays are set here because XSPICE defaults them to 1 ns. The
+* input bridge has no unknown band, because Icarus counts 0 to x and x to 1
+* as two rising edges.
+.model divra_to_logic adc_bridge in_low={0.5*vddd} in_high={0.5*vddd}
 + rise_delay=1n fall_delay=1n
 .model divra_to_analog dac_bridge out_low=0 out_high={vddd} out_undef={0.5*vddd}
 + t_rise=1n t_fall=1n input_load=1f

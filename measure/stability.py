@@ -21,7 +21,7 @@ from measure.waveform import MeasureError, read_table
 
 COLUMNS = ["frequency", "vx_re", "vx_im", "vy_re", "vy_im", "it_re", "it_im"]
 LOOPS = {"code0": "buffer, CODE = 0", "code100": "buffer, CODE = 100",
-         "helper": "VBN helper, CODE = 100"}
+         "helper0": "VBN helper, CODE = 0", "helper100": "VBN helper, CODE = 100"}
 
 
 def loop_gain(table):
@@ -66,7 +66,7 @@ def measure(tables):
     return {
         "pm_deg": min(results["code0"][0], results["code100"][0]),
         "gbw_mhz": min(results["code0"][1], results["code100"][1]) * 1e-6,
-        "helper_pm_deg": results["helper"][0],
+        "helper_pm_deg": min(results["helper0"][0], results["helper100"][0]),
     }
 
 

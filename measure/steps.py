@@ -1,34 +1,52 @@
 # ============================================================================
 # steps.py  steps bench figures from the static code sweep
 # ============================================================================
-"""Figures of the steps bench, read from $SIGNOFF_DIR.
+"""Figures of the steps bench, read from steps.dat in $SIGNOFF_DIR.
 
-steps_codes.dat holds VSOFT against CODE from 100 down to 0, and a last row
-with CODE = -1 for the DONE state (sink off). steps_compliance.dat holds the
-current into a source forcing VSOFT, with CODE = 100 and with CODE = 0.
+The channel is stepped through CODE 100 to 0 and then DONE, one code every
+0.5 us, with MARK holding the code (-1 in DONE, -2 afterwards). VSOFT of
+each code is read 50 ns before the code changes. After that VSOFT is forced
+from 0.8 V to 0, once with CODE = 100 (SWEEP = 1) and once with CODE = 0
+(SWEEP = 2), and I_FORCE is the current that the forcing source delivers.
 
-    python3 -m measure.steps [FOLDER]
+    python3 -m measure.steps [TABLE]
 """
 import os
-import pathlib
 import sys
 
 import numpy as np
 
-from measure.waveform import MeasureError, crossings, read_table
+from measure.waveform import MeasureError, check_time, crossings, read_table, value_at
 
+COLUMNS = ["time", "mark", "vsoft", "sweep", "i_force"]
 START_CODE = 100
+DONE = -1
 COUNTED_ABOVE = 0.4
 REFERENCE_VOLTS = 0.8
 COMPLIANCE_DROP = 0.01
+BEFORE_CHANGE = 50e-9
 
 
-def code_table(table):
-    codes = np.rint(table["code"]).astype(int)
-    expected = set(range(-1, START_CODE + 1))
-    if sorted(codes) != sorted(expected):
-        raise MeasureError("the code sweep must hold each of CODE 100 to 0 and DONE once")
-    return dict(zip(codes, table["vsoft"]))
+def code_values(table):
+    """VSOFT for each code and DONE, 50 ns before the code changes."""
+    time = table["time"]
+    marks = np.rint(table["mark"]).astype(int)
+    vsoft = {}
+    for code in range(START_CODE, DONE - 1, -1):
+        rows = np.nonzero(marks == code)[0]
+        if len(rows) == 0:
+            raise MeasureError(f"CODE {code} never appears" if code >= 0 else "DONE never appears")
+        last = rows[-1]
+        if last + 1 >= len(time):
+            raise MeasureError(f"the run ends before CODE {code} changes")
+        if np.any(np.diff(rows) != 1):
+            raise MeasureError(f"CODE {code} appears twice")
+        level = table["mark"][last] - 0.5
+        after = table["mark"][last + 1]
+        change = time[last] + (time[last + 1] - time[last]) * (table["mark"][last] - level) / (
+            table["mark"][last] - after)
+        vsoft[code] = value_at(time, table["vsoft"], change - BEFORE_CHANGE)
+    return vsoft
 
 
 def step_figures(vsoft):
@@ -40,41 +58,53 @@ def step_figures(vsoft):
         "step_min_mv": min(steps) * 1e3,
         "step_max_mv": max(steps) * 1e3,
         "first_mv": vsoft[START_CODE] * 1e3,
-        "final_mv": vsoft[-1] * 1e3,
+        "final_mv": vsoft[DONE] * 1e3,
     }
 
 
-def compliance(table):
+def sweep_table(table):
+    """Forced VSOFT with the code-100 and code-0 currents on one grid."""
+    curves = []
+    for number in (1, 2):
+        rows = np.abs(table["sweep"] - number) < 0.01
+        if np.count_nonzero(rows) < 10:
+            raise MeasureError(f"compliance sweep {number} is missing")
+        volts = table["vsoft"][rows]
+        order = np.argsort(volts)
+        curves.append((volts[order], table["i_force"][rows][order]))
+    (volts, on), (volts_off, off) = curves
+    return {"vforce": volts, "i_code100": on, "i_code0": np.interp(volts, volts_off, off)}
+
+
+def compliance(sweep):
     """VSOFT where the code-100 sink current falls 1% below its value at 0.8 V."""
-    volts = table["vforce"]
+    volts = sweep["vforce"]
     order = np.argsort(volts)
     volts = volts[order]
-    current = (table["i_code100"] - table["i_code0"])[order]
-    if volts[0] > 0.05 or volts[-1] < REFERENCE_VOLTS:
+    current = (sweep["i_code100"] - sweep["i_code0"])[order]
+    if volts[0] > 0.05 or volts[-1] < REFERENCE_VOLTS - 1e-3:
         raise MeasureError("the compliance sweep must run from 0 V to 0.8 V")
     reference = float(np.interp(REFERENCE_VOLTS, volts, current))
     if reference <= 0:
         raise MeasureError("the code-100 sink current at 0.8 V is not positive")
     level = (1 - COMPLIANCE_DROP) * reference
-    below = volts <= REFERENCE_VOLTS
-    rises = crossings(volts[below], current[below], level)
+    rises = crossings(volts, current, level)
     if len(rises) == 0:
         raise MeasureError("the sink current never falls 1% below its value at 0.8 V")
     return float(rises[-1]) * 1e3
 
 
-def measure(codes, sweep):
-    figures = step_figures(code_table(codes))
-    figures["compliance_mv"] = compliance(sweep)
+def measure(table):
+    check_time(table["time"])
+    figures = step_figures(code_values(table))
+    figures["compliance_mv"] = compliance(sweep_table(table))
     return figures
 
 
 def main(argv):
-    folder = pathlib.Path(argv[1] if len(argv) > 1 else os.environ.get("SIGNOFF_DIR", "."))
+    path = argv[1] if len(argv) > 1 else os.path.join(os.environ.get("SIGNOFF_DIR", "."), "steps.dat")
     try:
-        codes = read_table(folder / "steps_codes.dat", ["code", "vsoft"])
-        sweep = read_table(folder / "steps_compliance.dat", ["vforce", "i_code100", "i_code0"])
-        figures = measure(codes, sweep)
+        figures = measure(read_table(path, COLUMNS))
     except MeasureError as error:
         print(f"steps: {error}", file=sys.stderr)
         return 1

@@ -5,7 +5,7 @@
 
 module sequencer #(
     parameter int unsigned START_CODE   = 100,
-    parameter int unsigned START_CLOCKS = 4
+    parameter int unsigned START_CLOCKS = 1
 ) (
     input  logic       CLK,
     input  logic       RST_N,

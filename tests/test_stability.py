@@ -48,10 +48,11 @@ def test_source_impedance_lowers_margin():
 def test_worse_buffer_loop_either_way(swap):
     good, _ = loops.two_pole(second=3e6, source=1e-3)
     poor, _ = loops.two_pole(second=3e5, source=1e-3)
-    tables = {"code0": good, "code100": poor, "helper": good}
+    tables = {"code0": good, "code100": poor, "helper0": poor, "helper100": good}
     if swap:
-        tables["code0"], tables["code100"] = poor, good
+        tables = {"code0": poor, "code100": good, "helper0": good, "helper100": poor}
     figures = stability.measure(tables)
+    assert figures["helper_pm_deg"] == pytest.approx(analytic(1000.0, 1e3, 3e5)[0], abs=0.3)
     margin, crossover = analytic(1000.0, 1e3, 3e5)
     assert figures["pm_deg"] == pytest.approx(margin, abs=0.3)
     assert figures["gbw_mhz"] == pytest.approx(min(crossover, analytic(1000.0, 1e3, 3e6)[1]) * 1e-6,
@@ -86,6 +87,17 @@ def test_command(tmp_path):
     assert result.returncode == 0, result.stderr
     names = [line.split(" = ")[0] for line in result.stdout.splitlines()]
     assert names == ["pm_deg", "gbw_mhz", "helper_pm_deg"]
+
+
+def test_worse_loop_picked_from_files(tmp_path):
+    good, _ = loops.two_pole(second=3e6, source=1e-3)
+    poor, _ = loops.two_pole(second=3e5, source=1e-3)
+    for name in stability.LOOPS:
+        staircase.write(poor if name == "helper100" else good, tmp_path / f"stability_{name}.dat")
+    result = run_post(tmp_path)
+    assert result.returncode == 0, result.stderr
+    helper = float(result.stdout.splitlines()[2].split(" = ")[1])
+    assert helper == pytest.approx(analytic(1000.0, 1e3, 3e5)[0], abs=0.3)
 
 
 def test_command_missing_loop_fails(tmp_path):

@@ -9,3 +9,7 @@ The sequencer came out of the first co-simulation with every output unknown. RST
 ## 2. Ramp bench too slow with a 10 ns print step
 
 The first ramp run had not finished 100 us of its 300 us after 10 minutes. ngspice limits its step to the print step when no maximum is given, so 10 ns forced 30,000 steps or more. The print step is now 100 ns, and the clock and code edges are still resolved because the sources' corners are breakpoints and the step control shortens steps there.
+
+## 3. Sequencer stepped twice a clock
+
+In the first whole-IP ramp the code fell by two each clock and START lasted two clocks instead of four. The input bridge had an unknown band between 30% and 70% of VDDD, and Icarus takes both 0 to x and x to 1 as rising edges, so every clock edge counted twice. The bridge now switches at VDDD/2 with no unknown band, and the code falls by one each clock.
