@@ -32,10 +32,12 @@ XMP1  NP     IREF    VSS  VSS  sg13_hv_nmos w=2u   l=8u
 XMPC1 NPC    IREF    NP   VSS  sg13_hv_nmos w=32u  l=1u   ng=4
 XMPS  ICMP   RUN     NPC  VSS  sg13_hv_nmos w=2u   l=0.5u
 
-* PMOS mirror feed, 1.6 uA while SINK_EN is high
+* PMOS mirror feed, 1.6 uA while RUN is high. Nothing on the IREF line
+* switches with SINK_EN: a copy switched off at the end of the ramp kicked
+* IREF by 60 mV through its cascode and upset IBUF and the buffer.
 XMF1  NF     IREF    VSS  VSS  sg13_hv_nmos w=2u   l=8u
 XMFC1 NFC    IREF    NF   VSS  sg13_hv_nmos w=32u  l=1u   ng=4
-XMFS  PD     SINK_EN NFC  VSS  sg13_hv_nmos w=2u   l=0.5u
+XMFS  PD     RUN     NFC  VSS  sg13_hv_nmos w=2u   l=0.5u
 
 * --------------------------------------------------------------------------
 * PMOS mirror, 0.8 uA units
@@ -47,27 +49,36 @@ XQDC1 PD     PD      PQ   VDDA sg13_hv_pmos w=20u  l=1u   ng=2
 XQDC2 PD     PD      PQ   VDDA sg13_hv_pmos w=20u  l=1u   ng=2
 
 * mirror off
-XQPU  PD     SINK_EN VDDA VDDA sg13_hv_pmos w=1u   l=0.5u
+XQPU  PD     RUN     VDDA VDDA sg13_hv_pmos w=1u   l=0.5u
 
 * IDAC, 3.2 uA into the reference units
 XQI1  PI     PD      VDDA VDDA sg13_hv_pmos w=2u   l=8u
 XQI2  PI     PD      VDDA VDDA sg13_hv_pmos w=2u   l=8u
 XQI3  PI     PD      VDDA VDDA sg13_hv_pmos w=2u   l=8u
 XQI4  PI     PD      VDDA VDDA sg13_hv_pmos w=2u   l=8u
-XQIC1 NREF   PD      PI   VDDA sg13_hv_pmos w=20u  l=1u   ng=2
-XQIC2 NREF   PD      PI   VDDA sg13_hv_pmos w=20u  l=1u   ng=2
-XQIC3 NREF   PD      PI   VDDA sg13_hv_pmos w=20u  l=1u   ng=2
-XQIC4 NREF   PD      PI   VDDA sg13_hv_pmos w=20u  l=1u   ng=2
+XQIC1 PIS    PD      PI   VDDA sg13_hv_pmos w=20u  l=1u   ng=2
+XQIC2 PIS    PD      PI   VDDA sg13_hv_pmos w=20u  l=1u   ng=2
+XQIC3 PIS    PD      PI   VDDA sg13_hv_pmos w=20u  l=1u   ng=2
+XQIC4 PIS    PD      PI   VDDA sg13_hv_pmos w=20u  l=1u   ng=2
+XQIS  NREF   SINK_N  PIS  VDDA sg13_hv_pmos w=4u   l=0.5u
 
 * replica feeds, 0.8 uA into G and 2.4 uA into VBC
 XQS1  PS     PD      VDDA VDDA sg13_hv_pmos w=2u   l=8u
-XQSC1 G      PD      PS   VDDA sg13_hv_pmos w=20u  l=1u   ng=2
+XQSC1 GS     PD      PS   VDDA sg13_hv_pmos w=20u  l=1u   ng=2
+XQSS  G      SINK_N  GS   VDDA sg13_hv_pmos w=2u   l=0.5u
 XQV1  PV     PD      VDDA VDDA sg13_hv_pmos w=2u   l=8u
 XQV2  PV     PD      VDDA VDDA sg13_hv_pmos w=2u   l=8u
 XQV3  PV     PD      VDDA VDDA sg13_hv_pmos w=2u   l=8u
-XQVC1 VBC    PD      PV   VDDA sg13_hv_pmos w=20u  l=1u   ng=2
-XQVC2 VBC    PD      PV   VDDA sg13_hv_pmos w=20u  l=1u   ng=2
-XQVC3 VBC    PD      PV   VDDA sg13_hv_pmos w=20u  l=1u   ng=2
+XQVC1 VS     PD      PV   VDDA sg13_hv_pmos w=20u  l=1u   ng=2
+XQVC2 VS     PD      PV   VDDA sg13_hv_pmos w=20u  l=1u   ng=2
+XQVC3 VS     PD      PV   VDDA sg13_hv_pmos w=20u  l=1u   ng=2
+XQVS  VBC    SINK_N  VS   VDDA sg13_hv_pmos w=4u   l=0.5u
+
+* helper bias line, 1.6 uA while RUN is high
+XQH1  PH     PD      VDDA VDDA sg13_hv_pmos w=2u   l=8u
+XQH2  PH     PD      VDDA VDDA sg13_hv_pmos w=2u   l=8u
+XQHC1 HB     PD      PH   VDDA sg13_hv_pmos w=20u  l=1u   ng=2
+XMHB  HB     HB      VSS  VSS  sg13_hv_nmos w=2u   l=8u
 
 * --------------------------------------------------------------------------
 * VBN helper
@@ -76,21 +87,22 @@ XQVC3 VBC    PD      PV   VDDA sg13_hv_pmos w=20u  l=1u   ng=2
 * conductance approaches ID/UT: 0.6 mS from 23 uA even at 125 C.
 XMHF  VDDA   NREF    VBN  VSS  sg13_hv_nmos w=300u l=0.5u ng=30
 
-* follower bias, 14 x 1.6 uA
-XMH1  NH     IREF    VSS  VSS  sg13_hv_nmos w=2u   l=8u
-XMH2  NH     IREF    VSS  VSS  sg13_hv_nmos w=2u   l=8u
-XMH3  NH     IREF    VSS  VSS  sg13_hv_nmos w=2u   l=8u
-XMH4  NH     IREF    VSS  VSS  sg13_hv_nmos w=2u   l=8u
-XMH5  NH     IREF    VSS  VSS  sg13_hv_nmos w=2u   l=8u
-XMH6  NH     IREF    VSS  VSS  sg13_hv_nmos w=2u   l=8u
-XMH7  NH     IREF    VSS  VSS  sg13_hv_nmos w=2u   l=8u
-XMH8  NH     IREF    VSS  VSS  sg13_hv_nmos w=2u   l=8u
-XMH9  NH     IREF    VSS  VSS  sg13_hv_nmos w=2u   l=8u
-XMH10 NH     IREF    VSS  VSS  sg13_hv_nmos w=2u   l=8u
-XMH11 NH     IREF    VSS  VSS  sg13_hv_nmos w=2u   l=8u
-XMH12 NH     IREF    VSS  VSS  sg13_hv_nmos w=2u   l=8u
-XMH13 NH     IREF    VSS  VSS  sg13_hv_nmos w=2u   l=8u
-XMH14 NH     IREF    VSS  VSS  sg13_hv_nmos w=2u   l=8u
+* follower bias, 14 x 1.6 uA from its own line, so that switching it off
+* leaves IREF alone
+XMH1  NH     HB      VSS  VSS  sg13_hv_nmos w=2u   l=8u
+XMH2  NH     HB      VSS  VSS  sg13_hv_nmos w=2u   l=8u
+XMH3  NH     HB      VSS  VSS  sg13_hv_nmos w=2u   l=8u
+XMH4  NH     HB      VSS  VSS  sg13_hv_nmos w=2u   l=8u
+XMH5  NH     HB      VSS  VSS  sg13_hv_nmos w=2u   l=8u
+XMH6  NH     HB      VSS  VSS  sg13_hv_nmos w=2u   l=8u
+XMH7  NH     HB      VSS  VSS  sg13_hv_nmos w=2u   l=8u
+XMH8  NH     HB      VSS  VSS  sg13_hv_nmos w=2u   l=8u
+XMH9  NH     HB      VSS  VSS  sg13_hv_nmos w=2u   l=8u
+XMH10 NH     HB      VSS  VSS  sg13_hv_nmos w=2u   l=8u
+XMH11 NH     HB      VSS  VSS  sg13_hv_nmos w=2u   l=8u
+XMH12 NH     HB      VSS  VSS  sg13_hv_nmos w=2u   l=8u
+XMH13 NH     HB      VSS  VSS  sg13_hv_nmos w=2u   l=8u
+XMH14 NH     HB      VSS  VSS  sg13_hv_nmos w=2u   l=8u
 XMHS  VBN    SINK_EN NH   VSS  sg13_hv_nmos w=8u   l=0.5u
 
 * Loop compensation. The loop runs from NREF through the follower and the

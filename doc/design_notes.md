@@ -13,3 +13,67 @@ The first ramp run had not finished 100 us of its 300 us after 10 minutes. ngspi
 ## 3. Sequencer stepped twice a clock
 
 In the first whole-IP ramp the code fell by two each clock and START lasted two clocks instead of four. The input bridge had an unknown band between 30% and 70% of VDDD, and Icarus takes both 0 to x and x to 1 as rising edges, so every clock edge counted twice. The bridge now switches at VDDD/2 with no unknown band, and the code falls by one each clock.
+
+## 4. VBN helper loop unstable
+
+The first static transient of the DAC oscillated by hundreds of millivolts from about code 80. The helper follower, the unit gates on VBN and the reference units form a loop whose margin came out between -13 and 12 degrees over corners, worse than the review's estimate. A lead-lag network at NREF (50 kohm of rppd in series with 1.5 pF) places a zero on the VBN pole, the follower was widened to 300u/0.5u so that it holds 0.6 mS at 125 C from 23 uA, and the units were set to 10u/10u so that VBN carries 35 pF. A plain 4 pF at NREF also gave enough margin, but the sink then needed up to 3.2 us to settle, longer than START.
+
+## 5. DAC units in triode from a follower-made VBC
+
+VBC taken from VBN less the VGS of a wide follower left the unit drains at 0.10 to 0.125 V, in triode, and I0 came out 10% low. No practical follower width lowers its VGS enough. VBC now comes from a self-cascode replica, in which two unit replicas set their own drain at VDSAT.
+
+## 6. Replica at I0 left the units on the knee
+
+With the replica at I0 the unit drains sat at 0.15 V at ss_cold and I0 was 3% low. The replicas now run at 2 I0 and the replica cascode at twice the DAC cascode density, which puts the unit drains at 0.17 to 0.26 V.
+
+## 7. Step 2% small at tt
+
+The reference units work at 1.2 to 1.7 V of VDS and the DAC units at about 0.2 V, so I0 settled 2% under 0.8 uA. RS was raised to 10.2 kohm (four segments of 2.55 kohm), which centres the step on 8.00 mV.
+
+## 8. Code sweep by operating points gave false points
+
+A dc sweep over the codes needed 600 to 1300 Newton iterations at each code change, and with the default limits one point (code 27) settled 100 mV off without an error. Raising the limits cured it but took minutes. The steps bench now steps the codes in a transient, and a run that stops early gives no figures.
+
+## 9. Steps bench four times too slow through the level shifters
+
+With the codes fed through the ten level shifters, each code edge cost about 140 time points of latch regeneration, and a run took over four minutes. Relaxing reltol to 1e-3 stopped the run on a too-small time step at a code edge. The steps bench now drives the DAC switches at VDDA level, which takes under a minute, and the level shifters are switched in the ramp and startup benches.
+
+## 10. Code glitch between adjacent codes in the steps bench
+
+Bench pulses whose width left out their rise time put every falling edge 5 ns after the rising edges, so 98 to 97 passed through 99 for 5 ns. Each bit's pulse width is now its half period less one edge.
+
+## 11. Buffer load mirror barely saturated
+
+With an 80 kohm self-bias resistor the top PMOS of the buffer's load had 0.28 V across it and the stage gain was 25. The resistor is 117 kohm, which gives 0.43 V. The load cascodes were then widened to 8u/1u and the output PMOS narrowed to 8u/1u, because the top mirror had only 0.05 V of margin at ff_hot. It now has at least 0.12 V.
+
+## 12. Buffer offset too large
+
+The first buffer (pair 40u/1u, sinks 12u/4u) showed 2.2 mV of offset sigma over 20 seeds. The kit draws the 4.5 mV um of A_VT for each device, so a pair differs by the square root of two more, and the NMOS sinks added as much as the pair. A pair of 80u/1u and sinks of 8u/8u at low gm/ID give 1.2 mV.
+
+## 13. False operating point of the buffer at ss_cold
+
+Plain .op of the buffer failed gmin and source stepping at ss_cold, and the fallback transient point had OUT at 0.91 V with unequal branch currents. The benches carry method=gear and reltol=1e-4, with which it converges.
+
+## 14. PGOOD pulse when RUN rises
+
+The comparator's first stage settles after its second, so PGOOD went high for a moment when RUN rose. Pre-charging the first stage drew 85 uA with RUN low through the reversed input pair, and a weak RUN-driven blanking device lasted only 0.15 us. A BLANK node now holds the second stage low until a quarter-size copy of the first-stage mirror has discharged a small MOS capacitor.
+
+## 15. Level shifter did not flip at ss_cold
+
+At ss_cold with VDDD at 0.85 V the latch drew 27 uA of contention and stayed put. The input stacks are 8 um wide against 0.5/1 um latch PMOS. A 2 um latch PMOS slowed the falling edge to 5.4 ns and was dropped.
+
+## 16. supply_good thresholds too low, then corner-sensitive
+
+The first VDDA thresholds were 2.0 to 2.3 V, because the sense PMOS diode ran far below its zero-temperature-coefficient density. Raising the densities (L of 50 and 37 um) fixed that. The rppd corner still moves the threshold by about 0.1 V, so it was centred near 2.5 V, and ss at 125 C with bcs resistors now trips at 2.81 V.
+
+## 17. supply_good trips stopped the simulator
+
+About one seed in ten stopped on a too-small time step at a trip, because the hysteresis switched a mirror unit into the high-impedance sense node. Solver settings only moved the failures. The hysteresis now shorts two of the 20 rppd segments while HOLD is high, through the slow diode node, and 120 seeds and nine corner runs pass.
+
+## 18. HOLD late during power-up
+
+With the wire loads added, HOLD followed VDDA only from about 0.6 V, and a level shifter output reached 0.57 V during power-up. The NOR's PMOS are now weak (L of 2 um) and its NMOS 2 um wide, so HOLD follows VDDA from 0.2 to 0.75 V over corners.
+
+## 19. VSOFT dipped 5 mV when the sink switched off
+
+The first whole-IP ramp at tt missed overshoot (2.9 mV) and ramp time (252.6 us). When SINK_EN fell at DONE, VREFB dipped by 13 mV and rang back, and VSOFT crossed 4 mV under its final value once more. The IREF gate line in the bias also fed the helper's bias sinks and the PMOS mirror's feed, both switched by SINK_EN, and switching them off kicked IREF by 60 mV through their cascodes, so IBUF and the buffer moved. Every copy on the IREF line now switches with RUN only. The PMOS mirror stays biased while RUN is high and its outputs are cut by series switches, and the helper's sinks hang from a line of their own. The kick at VSOFT is now under 0.1 mV, at the cost of 3.2 uA after the ramp.
