@@ -6,34 +6,62 @@ Divra psrr bench, channel in the DONE state
 .lib cornerMOShv.lib mos_tt
 .lib cornerRES.lib res_typ
 .lib cornerCAP.lib cap_typ
-.include ../cells/divra_channel.spice
+.include ../cells/divider.spice
+.include ../cells/vref_buffer.spice
+.include ../cells/bias.spice
+.include ../cells/dac_core.spice
+.include ../cells/dac_switch.spice
+.include ../cells/pgood_comp.spice
 
 * ----------------------------------------------------------------------------
 * Supplies and references
 * ----------------------------------------------------------------------------
 VVDDA   vdda_s  0      dc {vdd} ac 1
 RVDDA   vdda_s  vdda   0.5
-VVDDD   vddd_s  0      {vddd}
-RVDDD   vddd_s  vddd   0.5
 VVBG    vbg_s   0      1.2
 RVBG    vbg_s   vbg    100
 IIREF   vdda    iref   3.2u
 RIREF   iref    vss_r  10Meg
 VIREFR  vss_r   0      1.0
 
-* DONE state: RUN and RELEASE high, sink off, code 0
-VRUN    run     0      {vddd}
-VREL    release 0      {vddd}
+* ----------------------------------------------------------------------------
+* DONE state at the level-shifter outputs
+* ----------------------------------------------------------------------------
+* The shifters pull RUN and RELEASE to VDDA through their PMOS, so these
+* follow VDDA and carry its ripple. The shifters and supply_good are left
+* out, because the whole channel with their latches has no operating point
+* that ngspice finds at ss_cold.
+BRUN    run     0      V = V(vdda)
+BREL    release 0      V = V(vdda)
 VSINK   sink_en 0      0
 VCODE   code    0      0
 
 * ----------------------------------------------------------------------------
-* Device under test and loads
+* Channel, wired as divra_channel from the level-shifter outputs on
 * ----------------------------------------------------------------------------
-XDUT    vdda vddd 0 vbg iref code code code code code code code sink_en run release
-+       vsoft pgood sgood_d divra_channel
+XDIV    vbg vref vpg vpgl 0                             divider
+XBUF    vdda 0 vref vrefb vrefb ibuf run                vref_buffer
+XBIAS   vdda 0 iref nref vbn vbc ibuf icmp run sink_en
++       bias
+XCORE   0 vbn nref d0 d1 d2 d3 d4 d5 d6 vrefb vsoft     dac_core
+XSW     vdda 0 vbc d0 d1 d2 d3 d4 d5 d6 code code code code code code code sink_en release
++       vsoft dac_switch
+XCMP    vdda 0 vsoft vpg vpgl icmp run pgood            pgood_comp
 XLOAD   vsoft   0      cap_cmim w=36.5u l=36.5u
 XPGOOD  pgood   0      cparasitic c=10f
+
+* estimated wire loads, as in divra_channel
+XWVBN   vbn     0      cparasitic c=150f
+XWVBC   vbc     0      cparasitic c=80f
+XWVSOFT vsoft   0      cparasitic c=100f
+XWVREFB vrefb   0      cparasitic c=100f
+XWD0    d0      0      cparasitic c=20f
+XWD1    d1      0      cparasitic c=25f
+XWD2    d2      0      cparasitic c=30f
+XWD3    d3      0      cparasitic c=40f
+XWD4    d4      0      cparasitic c=60f
+XWD5    d5      0      cparasitic c=100f
+XWD6    d6      0      cparasitic c=180f
 
 .control
 set num_threads=1

@@ -11,24 +11,29 @@ Divra ramp bench, whole IP with the sequencer in d_cosim
 .model divra_sequencer d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/sequencer.vvp"]
 
 .param period  = 2.5u
-.param t_reset = 4.7u
+.param t_reset = 14.7u
 .option method=gear reltol=1e-4
 
 * ----------------------------------------------------------------------------
 * Supplies and references
 * ----------------------------------------------------------------------------
-VVDDA   vdda_s  0      {vdd}
+* The supplies rise in 10 us from zero and the run starts from that state,
+* because no operating point of the whole channel with its latches was
+* found at ss_cold.
+VVDDA   vdda_s  0      pwl(0 0 10u {vdd})
 RVDDA   vdda_s  vdda   0.5
-VVDDD   vddd_s  0      {vddd}
+VVDDD   vddd_s  0      pwl(0 0 10u {vddd})
 RVDDD   vddd_s  vddd   0.5
-VVBG    vbg_s   0      1.2
+
+* VBG and IREF follow VDDA at power-up
+BVBG    vbg_s   0      V = min(1.2, max(0, V(vdda_s) - 0.3))
 RVBG    vbg_s   vbg    100
 
 * IREF from a PMOS-like source, 10 Mohm output resistance
 VIREF   iref_m  iref   0
-IIREF   vdda    iref_m 3.2u
+BIREF   vdda    iref_m I = 3.2u * min(1, max(0, V(vdda_s) - 0.3) / 1.2)
 RIREF   iref_m  vss_r  10Meg
-VIREFR  vss_r   0      1.0
+BIREFR  vss_r   0      V = min(1.0, V(vdda_s))
 
 * ----------------------------------------------------------------------------
 * Logic inputs, 5 ns edges
@@ -58,7 +63,7 @@ set xtrtol=7
 set wr_singlescale
 set wr_vecnames
 save v(vsoft) v(clk) v(xdut.xchan.release) vvdda#branch vvddd#branch viref#branch vvbg#branch
-tran 100n 300u
+tran 100n 310u uic
 let release = v(xdut.xchan.release)
 let i_vdda = -vvdda#branch
 let i_vddd = -vvddd#branch

@@ -57,10 +57,6 @@ XDONE   done    0      cparasitic c=10f
 .control
 set num_threads=1
 
-* XSPICE lowers trtol to 1 for the whole circuit when any A device is
-* present, which tripled the run time. The bridges switch on threshold
-* crossings, so the usual truncation tolerance is kept.
-set xtrtol=7
 set wr_singlescale
 set wr_vecnames
 save v(vsoft) v(clk) v(xdut.xchan.release) v(done) v(order)

@@ -11,7 +11,6 @@ Divra steps bench, channel stepped through every code from bench sources
 .include ../cells/bias.spice
 .include ../cells/dac_core.spice
 .include ../cells/dac_switch.spice
-.include ../cells/pgood_comp.spice
 
 .option method=gear reltol=1e-4 abstol=1e-10
 
@@ -35,26 +34,29 @@ VIREFR  vss_r   0      1.0
 * which are static here, made each run four times longer, and the ramp and
 * startup benches switch them at every corner. Bit i of the down-count is
 * a square wave of period 2^(i+1) tc in the phase that code 100 sets, every
-* edge starting on a multiple of tc so that no code glitches. After code 0
-* comes DONE, then code 100 and code 0 again with VSOFT forced for
-* compliance.
+* edge starting on a multiple of tc, bit i later by i skew. Without the
+* skew the edges of different sources fell a rounding error apart, and
+* runs stopped on a too-small time step there. After code 0 comes DONE,
+* then code 100 and code 0 again with VSOFT forced for compliance.
 .param tc = 0.5u
 .param t1 = 4u
 .param te = 5n
+.param skew = 0.2n
 .param tdone = {t1 + 101*tc}
 .param tsweep = {tdone + 3*tc}
 VP0     p0      0      pulse(0     {vdd} {t1+1*tc}  {te} {te} {1*tc-te}  {2*tc})
-VP1     p1      0      pulse(0     {vdd} {t1+1*tc}  {te} {te} {2*tc-te}  {4*tc})
-VP2     p2      0      pulse({vdd} 0     {t1+1*tc}  {te} {te} {4*tc-te}  {8*tc})
-VP3     p3      0      pulse(0     {vdd} {t1+5*tc}  {te} {te} {8*tc-te}  {16*tc})
-VP4     p4      0      pulse(0     {vdd} {t1+5*tc}  {te} {te} {16*tc-te} {32*tc})
-VP5     p5      0      pulse({vdd} 0     {t1+5*tc}  {te} {te} {32*tc-te} {64*tc})
-VP6     p6      0      pulse({vdd} 0     {t1+37*tc} {te} {te} {64*tc-te} {128*tc})
+VP1     p1      0      pulse(0     {vdd} {t1+1*tc+1*skew}  {te} {te} {2*tc-te}  {4*tc})
+VP2     p2      0      pulse({vdd} 0     {t1+1*tc+2*skew}  {te} {te} {4*tc-te}  {8*tc})
+VP3     p3      0      pulse(0     {vdd} {t1+5*tc+3*skew}  {te} {te} {8*tc-te}  {16*tc})
+VP4     p4      0      pulse(0     {vdd} {t1+5*tc+4*skew}  {te} {te} {16*tc-te} {32*tc})
+VP5     p5      0      pulse({vdd} 0     {t1+5*tc+5*skew}  {te} {te} {32*tc-te} {64*tc})
+VP6     p6      0      pulse({vdd} 0     {t1+37*tc+6*skew} {te} {te} {64*tc-te} {128*tc})
 
 * WIN lets the count run from 2 us to code 0, HUNDRED sets code 100 for the
 * first compliance sweep
 VWIN    win     0      pwl(0 0 2u 0 {2u+te} 1 {tdone-tc/2} 1 {tdone-tc/2+te} 0)
-VHUND   hundred 0      pwl(0 0 {tsweep} 0 {tsweep+te} 1 {tsweep+9u} 1 {tsweep+9u+te} 0)
+VHUND   hundred 0      pwl(0 0 {tsweep+8*skew} 0 {tsweep+8*skew+te} 1 {tsweep+9u+8*skew} 1
++                          {tsweep+9u+8*skew+te} 0)
 BC0     c0      0      V = V(p0) * V(win)
 BC1     c1      0      V = V(p1) * V(win)
 BC2     c2      0      V = V(p2) * V(win) + {vdd} * V(hundred)
@@ -62,8 +64,8 @@ BC3     c3      0      V = V(p3) * V(win)
 BC4     c4      0      V = V(p4) * V(win)
 BC5     c5      0      V = V(p5) * V(win) + {vdd} * V(hundred)
 BC6     c6      0      V = V(p6) * V(win) + {vdd} * V(hundred)
-VSINK   sink_en 0      pwl(0 0 2u 0 {2u+te} {vdd} {tdone} {vdd} {tdone+te} 0
-+                          {tsweep} 0 {tsweep+te} {vdd})
+VSINK   sink_en 0      pwl(0 0 2u 0 {2u+te} {vdd} {tdone+7*skew} {vdd} {tdone+7*skew+te} 0
++                          {tsweep+7*skew} 0 {tsweep+7*skew+te} {vdd})
 VRUN    run     0      pwl(0 0 2u 0 {2u+te} {vdd})
 VREL    release 0      pwl(0 0 {t1} 0 {t1+te} {vdd})
 
@@ -72,24 +74,29 @@ VREL    release 0      pwl(0 0 {t1} 0 {t1+te} {vdd})
 * tsweep is 56 us, and the run ends at 73.5 us.
 BCODE   code    0      V = V(sink_en) > {vdd/2} ? (V(c0) + 2*V(c1) + 4*V(c2) + 8*V(c3)
 +                          + 16*V(c4) + 32*V(c5) + 64*V(c6)) / {vdd} : -1
-VPHASE  phase   0      pwl(0 -1 {t1-tc/2} -1 {t1-tc/2+te} 0 {tsweep-tc} 0 {tsweep-tc+te} 1)
+VPHASE  phase   0      pwl(0 -1 {t1-tc/2} -1 {t1-tc/2+te} 0 {tsweep-tc/2} 0 {tsweep-tc/2+te} 1)
 BMARK   mark    0      V = V(phase) < -0.5 ? -3 : (V(phase) > 0.5 ? -2 : V(code))
 
 * ----------------------------------------------------------------------------
 * Compliance: VSOFT forced from 0.8 V to 0 in 5 us, at code 100 then code 0
 * ----------------------------------------------------------------------------
-* SWEEP is 1 during the first falling ramp and 2 during the second.
+* SWEEP is 1 during the first falling ramp and 2 during the second. Every
+* corner here is kept off the code edges by a few skews, for the reason
+* given above.
+.param tf = {10*skew}
 .model force_switch sw vt=0.5 vh=0.1 ron=1 roff=1e12
-VCLOSE  close   0      pwl(0 0 {tsweep+2u} 0 {tsweep+2u+te} 1)
+VCLOSE  close   0      pwl(0 0 {tsweep+2u+9*skew} 0 {tsweep+2u+9*skew+te} 1)
 SFORCE  vsoft   force  close 0 force_switch
-VFORCE  force   0      pwl(0 0.8 {tsweep+3u} 0.8 {tsweep+8u} 0 {tsweep+9.5u} 0
-+                          {tsweep+10u} 0.8 {tsweep+12u} 0.8 {tsweep+17u} 0)
-VSWEEP  sweep   0      pwl(0 0 {tsweep+3u-2*te} 0 {tsweep+3u-te} 1 {tsweep+8u+te} 1
-+                          {tsweep+8u+2*te} 0 {tsweep+12u-2*te} 0 {tsweep+12u-te} 2
-+                          {tsweep+17u+te} 2 {tsweep+17u+2*te} 0)
+VFORCE  force   0      pwl(0 0.8 {tsweep+3u+tf} 0.8 {tsweep+8u+tf} 0 {tsweep+9.5u+tf} 0
++                          {tsweep+10u+tf} 0.8 {tsweep+12u+tf} 0.8 {tsweep+17u+tf} 0)
+VSWEEP  sweep   0      pwl(0 0 {tsweep+3u+tf-2*te} 0 {tsweep+3u+tf-te} 1 {tsweep+8u+tf+te} 1
++                          {tsweep+8u+tf+2*te} 0 {tsweep+12u+tf-2*te} 0 {tsweep+12u+tf-te} 2
++                          {tsweep+17u+tf+te} 2 {tsweep+17u+tf+2*te} 0)
 
 * ----------------------------------------------------------------------------
-* Channel, wired as divra_channel from the level-shifter outputs on
+* Channel, wired as divra_channel from the level-shifter outputs on. The
+* comparator is left out, because its trips kick VSOFT during the compliance
+* sweep, and a PMOS diode stands for its ICMP input.
 * ----------------------------------------------------------------------------
 XDIV    vbg vref vpg vpgl 0                             divider
 XBUF    vdda 0 vref vrefb vrefb ibuf run                vref_buffer
@@ -98,9 +105,8 @@ XBIAS   vdda 0 iref nref vbn vbc ibuf icmp run sink_en
 XCORE   0 vbn nref d0 d1 d2 d3 d4 d5 d6 vrefb vsoft     dac_core
 XSW     vdda 0 vbc d0 d1 d2 d3 d4 d5 d6 c0 c1 c2 c3 c4 c5 c6 sink_en release vsoft
 +       dac_switch
-XCMP    vdda 0 vsoft vpg vpgl icmp run pgood            pgood_comp
+XQCMP   icmp    icmp   vdda vdda sg13_hv_pmos w=2u l=4u
 XLOAD   vsoft   0      cap_cmim w=36.5u l=36.5u
-XPGOOD  pgood   0      cparasitic c=10f
 
 * estimated wire loads, as in divra_channel
 XWVBN   vbn     0      cparasitic c=150f

@@ -81,3 +81,19 @@ finding 8 from a second reading of it.
      - See section 2.
      - helper_pm_deg of the stability bench (own row helper_phase_margin, at
        least 50 degrees) and settle_error_mv of the ramp bench.
+
+2. VBN helper loop
+==================
+
+Finding DR-8 held when simulated, and the loop was worse than estimated: its
+margin was -13 to -3 degrees at CODE 0 and 4 to 12 degrees at CODE 100, and
+the first static transient oscillated. The fix was made at the loop rather
+than by a large capacitor at NREF. A series network of 50 kohm of rppd and
+1.5 pF at NREF puts a zero on the VBN pole, the follower is wide enough to
+keep 0.6 mS at 125 C from 23 uA, and the 10u/10u units keep VBN at 35 pF.
+The margin is then 65 to 79 degrees over the corners and crossings of the
+block bench (benches/blocks/dac_dynamic.sp), and the code-100 sink current
+settles to 1% within 1.3 to 1.9 us of SINK_EN rising at the three corners,
+against the 2.5 us of START. START therefore stays one clock long, and the
+ramp bench's settling error, which includes the RELEASE edge, checks it. The stability bench probes this loop at CODE 0 and 100 and prints the
+worse margin as helper_pm_deg, held to 50 degrees by the project's own row.

@@ -25,22 +25,31 @@ COUNTED_ABOVE = 0.4
 REFERENCE_VOLTS = 0.8
 COMPLIANCE_DROP = 0.01
 BEFORE_CHANGE = 50e-9
+MIN_HOLD = 0.2e-6
 
 
 def code_values(table):
-    """VSOFT for each code and DONE, 50 ns before the code changes."""
+    """VSOFT for each code and DONE, 50 ns before the code changes.
+
+    The bits switch a fraction of a nanosecond apart, so a code can also
+    show for an instant between two others. Each code is read at the end
+    of its longest run, which must last at least MIN_HOLD.
+    """
     time = table["time"]
     marks = np.rint(table["mark"]).astype(int)
     vsoft = {}
     for code in range(START_CODE, DONE - 1, -1):
         rows = np.nonzero(marks == code)[0]
+        name = f"CODE {code}" if code >= 0 else "DONE"
         if len(rows) == 0:
-            raise MeasureError(f"CODE {code} never appears" if code >= 0 else "DONE never appears")
-        last = rows[-1]
+            raise MeasureError(f"{name} never appears")
+        runs = np.split(rows, np.nonzero(np.diff(rows) != 1)[0] + 1)
+        longest = max(runs, key=lambda run: time[run[-1]] - time[run[0]])
+        if time[longest[-1]] - time[longest[0]] < MIN_HOLD:
+            raise MeasureError(f"{name} never holds for {MIN_HOLD * 1e6:.1f} us")
+        last = longest[-1]
         if last + 1 >= len(time):
-            raise MeasureError(f"the run ends before CODE {code} changes")
-        if np.any(np.diff(rows) != 1):
-            raise MeasureError(f"CODE {code} appears twice")
+            raise MeasureError(f"the run ends before {name} changes")
         level = table["mark"][last] - 0.5
         after = table["mark"][last + 1]
         change = time[last] + (time[last + 1] - time[last]) * (table["mark"][last] - level) / (

@@ -5,7 +5,8 @@
 """Run gmid.sp for each corner and device and write one CSV per pair.
 
 Columns: length_um, vgs, id_per_um (A/um of width), gm_id (1/V), gain (gm/gds),
-vdsat, cgg_per_um2 (F/um2 of gate).  Width is 10 um in every run.
+vdsat, cgg_per_um2 (F/um2 of gate). Width is 10 um in every run. vdsat is the
+model's own saturation voltage (PSP vdss), not VGS - VT.
 """
 import os
 import pathlib

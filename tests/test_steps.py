@@ -77,6 +77,27 @@ def test_missing_code_fails():
         steps.measure(data)
 
 
+def test_passing_glitch_is_ignored():
+    # code 57 shows for 10 ns while code 60 changes to code 59
+    data = dac_sweeps.table()
+    marks = np.rint(data["mark"])
+    rows = np.nonzero(marks == 59)[0][:1]
+    data["mark"][rows] = 57
+    data["vsoft"][rows] = 0.0
+    figures = steps.measure(data)
+    assert figures["step_max_mv"] == pytest.approx(8.0, abs=1e-3)
+    assert figures["step_min_mv"] == pytest.approx(8.0, abs=1e-3)
+
+
+def test_code_too_short_fails():
+    data = dac_sweeps.table()
+    marks = np.rint(data["mark"])
+    rows = np.nonzero(marks == 40)[0]
+    data["mark"][rows[2:]] = 39
+    with pytest.raises(MeasureError, match="CODE 40 never holds"):
+        steps.measure(data)
+
+
 def test_missing_sweep_fails():
     data = dac_sweeps.table()
     data["sweep"] = np.where(data["sweep"] == 2, 0, data["sweep"])

@@ -77,3 +77,19 @@ With the wire loads added, HOLD followed VDDA only from about 0.6 V, and a level
 ## 19. VSOFT dipped 5 mV when the sink switched off
 
 The first whole-IP ramp at tt missed overshoot (2.9 mV) and ramp time (252.6 us). When SINK_EN fell at DONE, VREFB dipped by 13 mV and rang back, and VSOFT crossed 4 mV under its final value once more. The IREF gate line in the bias also fed the helper's bias sinks and the PMOS mirror's feed, both switched by SINK_EN, and switching them off kicked IREF by 60 mV through their cascodes, so IBUF and the buffer moved. Every copy on the IREF line now switches with RUN only. The PMOS mirror stays biased while RUN is high and its outputs are cut by series switches, and the helper's sinks hang from a line of their own. The kick at VSOFT is now under 0.1 mV, at the cost of 3.2 uA after the ramp.
+
+## 20. Steps runs stopped at carries
+
+Half of the seeded steps runs stopped with a too-small time step at a carry (codes 68, 52, 44, 28), always exactly at the edge and always at VDDA. The edges of the bit sources were computed in different ways and fell a rounding error apart, and ngspice tried to step between them. Each bit now switches a 0.2 ns skew after the one below it, so the edges are distinct, and the post-processor reads each code at the end of its longest run, past the instant codes of the skew.
+
+## 21. Compliance read at 0.59 V in some seeds
+
+In some runs the compliance came out near 0.59 V instead of 0.23 V. The PGOOD comparator trips on the forced VSOFT sweep near that voltage and its kickback upset the current difference. The steps bench leaves the comparator out (a PMOS diode takes ICMP), since it only gates the DAC's static transfer.
+
+## 22. No operating point of the whole channel at ss_cold
+
+The ramp and psrr benches found no operating point at ss_cold: gmin stepping, source stepping and the transient operating point all failed, while each run without one of supply_good, the level shifters or the comparator converged. The ramp bench now starts from zero with the supplies rising in 10 us, like a power-up, and the psrr bench wires the channel from the level-shifter outputs on, with RUN and RELEASE following VDDA as the shifters' outputs do.
+
+## 23. Startup run stopped with the XSPICE truncation tolerance raised
+
+With xtrtol raised to 7 the startup run at tt stopped with a too-small time step while VDDD rose in the second power-up. The startup bench keeps the tolerance that XSPICE sets. The ramp bench keeps the raised one, which gives the same figures as the default within 0.1 mV and runs in a third of the time.

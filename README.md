@@ -1,0 +1,68 @@
+# Divra
+
+Divra is an embedded soft-start reference for a power-management chip on IHP SG13G2. It ramps a regulator reference, VSOFT, from near 0 V to VREF = 0.8 V in 100 steps of 8 mV, one step for each cycle of a 400 kHz clock, and then rests exactly on VREF. It needs no soft-start pin or capacitor, runs from 3.0 to 3.6 V over -40 to 125 C, and has no handover spur at the end of the ramp.
+
+It uses the clocked current-sink technique of *A novel embedded soft-start circuit for SOC power supply* (Journal of Semiconductors, 2009), section 4. A buffer drives VREFB = VREF, and VSOFT hangs from VREFB through the rppd resistor RS (10.2 kohm). A 7-bit binary-weighted DAC sinks CODE x I0 (I0 = 0.8 uA) from VSOFT, so VSOFT = VREFB - RS x CODE x I0. The sequencer loads CODE = 100 and counts down to 0, and one clock later it switches the sink off, so no current flows in RS and VSOFT equals VREFB by construction.
+
+## 1. Block diagram
+
+The channel is hand-written SPICE on sg13_hv MOS, rppd and cap_cmim. The sequencer is SystemVerilog on the 1.2 V supply, and ten level shifters bring its outputs to VDDA.
+
+```
+ VBG --[divider]--VREF--[vref_buffer]--VREFB--[RS]--+-- VSOFT --> 2 pF load
+            |                ^ FB = VREFB            |
+            +--VPG, VPGL--[pgood_comp]--> PGOOD      +-- [dac_switch] <-- B0..B6
+                                                            |  D0..D6
+ IREF --[bias]-- IDAC/NREF, VBN helper, VBC ------------> [dac_core units]
+            +--- IBUF, ICMP --> vref_buffer, pgood_comp
+ CLK, RST_N, EN, DIV --[sequencer]-- CODE, SINK_EN, RUN, RELEASE --[level_shifter x10]--> VDDA controls
+        ^ SGOOD_D                  +--> DONE                            ^ HOLD
+ [supply_good] -- HOLD (VDDA), SGOOD_D (VDDD) --------------------------+
+```
+
+The cells are listed below, one file each in cells/.
+
+| Cell | Contents |
+|---|---|
+| divider | 60 equal rppd units from VBG, VREF at 40/60, VPG at 32/60, VPGL at 31/60, cap_cmim filter |
+| vref_buffer | PMOS-input folded cascode, PMOS output stage, compensation returned through the NMOS cascode |
+| bias | cascoded NMOS reference from IREF, IBUF and ICMP copies, IDAC, VBN helper follower, VBC replica |
+| dac_core | 127 unit sinks and 4 reference units of 10u/10u, each its own instance, dummies, RS |
+| dac_switch | one cascode per bit, steering pairs to VSOFT or VDDA, VSOFT clamp |
+| level_shifter | cross-coupled latch from VDDD to VDDA, forced to 0 by HOLD |
+| pgood_comp | PMOS-input comparator whose reference moves from VPG to VPGL once PGOOD is high |
+| supply_good | holds every level shifter at 0 until VDDA and VDDD are both up |
+| divra_channel | the channel with its level shifters and estimated wire loads |
+| divra | the channel and the sequencer (rtl/sequencer.sv) in ngspice's d_cosim |
+
+## 2. Results
+
+RESULTS_TABLE
+
+## 3. Running it
+
+Divra needs ngspice 45 with d_cosim and Icarus Verilog's libvvp, Icarus Verilog, Python 3 with the packages in requirements.txt, the IHP SG13G2 kit under $PDK_ROOT, and the `signoff` command, which judges every figure against the locked limits. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list in signoff/pending.
+
+The main job runs the typical ramp of the whole IP and writes a plot of VSOFT against time to build/ramp_tt.png:
+
+```
+make ramp
+```
+
+The tests are the unit tests of the post-processors, then `signoff run` on every configuration in signoff/, which is what CI runs (.ci/run, which also installs the Python packages):
+
+```
+make test
+```
+
+## 4. Layout of the repository
+
+| Path | Contents |
+|---|---|
+| cells/ | SPICE cells and the two top levels |
+| rtl/ | sequencer |
+| benches/ | ngspice benches of the sign-off, and block benches in benches/blocks/ |
+| measure/ | post-processors of the benches, with their tests in tests/ |
+| sizing/ | gm/ID table deck and script (`make gmid` writes build/gmid/) |
+| signoff/ | sign-off configuration, the locked limits and the pending list |
+| doc/ | design review findings and design notes |
