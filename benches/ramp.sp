@@ -26,12 +26,14 @@ VVDDD   vddd_s  0      pwl(0 0 10u {vddd})
 RVDDD   vddd_s  vddd   0.5
 
 * VBG and IREF follow VDDA at power-up
-BVBG    vbg_s   0      V = min(1.2, max(0, V(vdda_s) - 0.3))
+BVBG    vbg_b   0      V = min(1.2, max(0, V(vdda_s) - 0.3))
+VVBG    vbg_b   vbg_s  0
 RVBG    vbg_s   vbg    100
 
-* IREF from a PMOS-like source, 10 Mohm output resistance
+* IREF from a PMOS-like source, 10 Mohm output resistance. It returns to
+* ground rather than VDDA, so that the VDDA current holds the IP's alone.
 VIREF   iref_m  iref   0
-BIREF   vdda    iref_m I = 3.2u * min(1, max(0, V(vdda_s) - 0.3) / 1.2)
+BIREF   0       iref_m I = 3.2u * min(1, max(0, V(vdda_s) - 0.3) / 1.2)
 RIREF   iref_m  vss_r  10Meg
 BIREFR  vss_r   0      V = min(1.0, V(vdda_s))
 
@@ -55,11 +57,6 @@ XDONE   done    0      cparasitic c=10f
 
 .control
 set num_threads=1
-
-* XSPICE lowers trtol to 1 for the whole circuit when any A device is
-* present, which tripled the run time. The bridges switch on threshold
-* crossings, so the usual truncation tolerance is kept.
-set xtrtol=7
 set wr_singlescale
 set wr_vecnames
 save v(vsoft) v(clk) v(xdut.xchan.release) vvdda#branch vvddd#branch viref#branch vvbg#branch
@@ -68,7 +65,7 @@ let release = v(xdut.xchan.release)
 let i_vdda = -vvdda#branch
 let i_vddd = -vvddd#branch
 let i_iref = viref#branch
-let i_vbg = -vvbg#branch
+let i_vbg = vvbg#branch
 wrdata ramp.dat vsoft clk release i_vdda i_vddd i_iref i_vbg
 .endc
 .end
