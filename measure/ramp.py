@@ -5,13 +5,12 @@
 
     python3 -m measure.ramp [TABLE]
 """
-import os
 import sys
 
 import numpy as np
 
 from measure.waveform import (MeasureError, check_time, crossings, mean_over, read_table,
-                              value_at)
+                              report, value_at)
 
 COLUMNS = ["time", "vsoft", "clk", "release", "i_vdda", "i_vddd", "i_iref", "i_vbg"]
 EDGES = 101             # from the RELEASE edge to CODE = 0, inclusive
@@ -79,15 +78,7 @@ def measure(table):
 
 
 def main(argv):
-    path = argv[1] if len(argv) > 1 else os.path.join(os.environ.get("SIGNOFF_DIR", "."), "ramp.dat")
-    try:
-        figures = measure(read_table(path, COLUMNS))
-    except MeasureError as error:
-        print(f"ramp: {error}", file=sys.stderr)
-        return 1
-    for name, value in figures.items():
-        print(f"{name} = {value:.4f}")
-    return 0
+    return report("ramp", argv, "ramp.dat", lambda path: measure(read_table(path, COLUMNS)))
 
 
 if __name__ == "__main__":

@@ -11,13 +11,11 @@ Ti = 1/iy - 1, and the loop gain is T = (Tv Ti - 1) / (Tv + Ti + 2).
 
     python3 -m measure.stability [FOLDER]
 """
-import os
-import pathlib
 import sys
 
 import numpy as np
 
-from measure.waveform import MeasureError, read_table
+from measure.waveform import MeasureError, read_table, report
 
 COLUMNS = ["frequency", "vx_re", "vx_im", "vy_re", "vy_im", "it_re", "it_im"]
 LOOPS = {"code0": "buffer, CODE = 0", "code100": "buffer, CODE = 100",
@@ -70,17 +68,12 @@ def measure(tables):
     }
 
 
+def read_loops(folder):
+    return {name: read_table(folder / f"stability_{name}.dat", COLUMNS) for name in LOOPS}
+
+
 def main(argv):
-    folder = pathlib.Path(argv[1] if len(argv) > 1 else os.environ.get("SIGNOFF_DIR", "."))
-    try:
-        tables = {name: read_table(folder / f"stability_{name}.dat", COLUMNS) for name in LOOPS}
-        figures = measure(tables)
-    except MeasureError as error:
-        print(f"stability: {error}", file=sys.stderr)
-        return 1
-    for name, value in figures.items():
-        print(f"{name} = {value:.4f}")
-    return 0
+    return report("stability", argv, "", lambda folder: measure(read_loops(folder)))
 
 
 if __name__ == "__main__":

@@ -8,16 +8,15 @@ first and then VDDA first; its ORDER column is 0 during the first.
 first_mv is VSOFT one clock after RELEASE rises, just before the next edge.
 final_mv is VSOFT 20 us after DONE rises. Each is the worse of the two orders.
 
-    python3 -m measure.startup [FOLDER]
+    python3 -m measure.startup [TABLE]
 """
-import os
-import pathlib
 import sys
 
 import numpy as np
 
 from measure.ramp import BEFORE_EDGE, midpoint, release_edge
-from measure.waveform import MeasureError, check_time, crossings, read_table, value_at
+from measure.waveform import (MeasureError, check_time, crossings, read_table, report,
+                              value_at)
 
 ORDERS = ["vddd_first", "vdda_first"]
 COLUMNS = ["time", "vsoft", "clk", "release", "done", "order"]
@@ -64,15 +63,8 @@ def measure(tables):
 
 
 def main(argv):
-    folder = pathlib.Path(argv[1] if len(argv) > 1 else os.environ.get("SIGNOFF_DIR", "."))
-    try:
-        figures = measure(split(read_table(folder / "startup.dat", COLUMNS)))
-    except MeasureError as error:
-        print(f"startup: {error}", file=sys.stderr)
-        return 1
-    for name, value in figures.items():
-        print(f"{name} = {value:.4f}")
-    return 0
+    return report("startup", argv, "startup.dat",
+                  lambda path: measure(split(read_table(path, COLUMNS))))
 
 
 if __name__ == "__main__":

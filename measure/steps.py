@@ -11,12 +11,12 @@ from 0.8 V to 0, once with CODE = 100 (SWEEP = 1) and once with CODE = 0
 
     python3 -m measure.steps [TABLE]
 """
-import os
 import sys
 
 import numpy as np
 
-from measure.waveform import MeasureError, check_time, crossings, read_table, value_at
+from measure.waveform import (MeasureError, check_time, crossings, read_table, report,
+                              value_at)
 
 COLUMNS = ["time", "mark", "vsoft", "sweep", "i_force"]
 START_CODE = 100
@@ -111,15 +111,7 @@ def measure(table):
 
 
 def main(argv):
-    path = argv[1] if len(argv) > 1 else os.path.join(os.environ.get("SIGNOFF_DIR", "."), "steps.dat")
-    try:
-        figures = measure(read_table(path, COLUMNS))
-    except MeasureError as error:
-        print(f"steps: {error}", file=sys.stderr)
-        return 1
-    for name, value in figures.items():
-        print(f"{name} = {value:.4f}")
-    return 0
+    return report("steps", argv, "steps.dat", lambda path: measure(read_table(path, COLUMNS)))
 
 
 if __name__ == "__main__":

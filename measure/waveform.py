@@ -2,7 +2,9 @@
 # waveform.py  reading ngspice tables and finding crossings
 # ============================================================================
 import math
+import os
 import pathlib
+import sys
 
 import numpy as np
 
@@ -73,3 +75,18 @@ def mean_over(time, signal, start, stop):
         raise MeasureError(f"window {start:.4g} to {stop:.4g} s lies outside the run")
     grid = np.linspace(start, stop, 2001)
     return float(np.mean(np.interp(grid, time, signal)))
+
+
+def report(bench, argv, default, figures):
+    """Print the figures of argv[1], or of $SIGNOFF_DIR/default, as name = value."""
+    path = pathlib.Path(argv[1] if len(argv) > 1 else os.environ.get("SIGNOFF_DIR", "."))
+    if len(argv) <= 1:
+        path = path / default
+    try:
+        values = figures(path)
+    except MeasureError as error:
+        print(f"{bench}: {error}", file=sys.stderr)
+        return 1
+    for name, value in values.items():
+        print(f"{name} = {value:.4f}")
+    return 0

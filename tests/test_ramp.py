@@ -3,17 +3,15 @@
 # ============================================================================
 import math
 import pathlib
-import subprocess
-import sys
 
 import pytest
 
 from measure import ramp
 from measure.waveform import MeasureError, read_table
 from tests.cases import staircase
+from tests.cases.commands import post_command
 
 CASES = pathlib.Path(__file__).parent / "cases"
-ROOT = pathlib.Path(__file__).parent.parent
 
 
 def test_clean_staircase():
@@ -81,8 +79,7 @@ def test_no_release_fails():
 
 
 def run_post(path):
-    return subprocess.run([sys.executable, "-m", "measure.ramp", str(path)], cwd=ROOT,
-                          capture_output=True, text=True)
+    return post_command("ramp", path)
 
 
 def test_command_prints_figures(tmp_path):

@@ -1,9 +1,6 @@
 # ============================================================================
 # test_stability.py  Tian's probe post-processor against known loops
 # ============================================================================
-import pathlib
-import subprocess
-import sys
 
 import numpy as np
 import pytest
@@ -11,8 +8,8 @@ import pytest
 from measure import stability
 from measure.waveform import MeasureError
 from tests.cases import loops, staircase
+from tests.cases.commands import post_command
 
-ROOT = pathlib.Path(__file__).parent.parent
 
 
 def analytic(gain, first, second):
@@ -75,8 +72,7 @@ def test_no_crossover_fails():
 
 
 def run_post(folder):
-    return subprocess.run([sys.executable, "-m", "measure.stability", str(folder)], cwd=ROOT,
-                          capture_output=True, text=True)
+    return post_command("stability", folder)
 
 
 def test_command(tmp_path):

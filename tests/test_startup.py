@@ -1,9 +1,6 @@
 # ============================================================================
 # test_startup.py  startup post-processor against known power-ups
 # ============================================================================
-import pathlib
-import subprocess
-import sys
 
 import numpy as np
 import pytest
@@ -11,8 +8,8 @@ import pytest
 from measure import startup
 from measure.waveform import MeasureError
 from tests.cases import staircase
+from tests.cases.commands import post_command
 
-ROOT = pathlib.Path(__file__).parent.parent
 
 
 def power_up(first=0.0, final=0.8, done_high=1.2):
@@ -74,8 +71,7 @@ def write(first_order, second_order, path):
 
 
 def run_post(folder):
-    return subprocess.run([sys.executable, "-m", "measure.startup", str(folder)], cwd=ROOT,
-                          capture_output=True, text=True)
+    return post_command("startup", folder / "startup.dat")
 
 
 def test_command(tmp_path):

@@ -2,18 +2,15 @@
 # test_steps.py  steps post-processor against known code sweeps
 # ============================================================================
 import math
-import pathlib
-import subprocess
-import sys
 
 import numpy as np
 import pytest
 
 from measure import steps
 from measure.waveform import MeasureError
-from tests.cases import dac_sweeps
+from tests.cases import dac_sweeps, staircase
+from tests.cases.commands import post_command
 
-ROOT = pathlib.Path(__file__).parent.parent
 
 
 def test_ideal_dac():
@@ -106,12 +103,11 @@ def test_missing_sweep_fails():
 
 
 def run_post(path):
-    return subprocess.run([sys.executable, "-m", "measure.steps", str(path)], cwd=ROOT,
-                          capture_output=True, text=True)
+    return post_command("steps", path)
 
 
 def test_command(tmp_path):
-    dac_sweeps.write(dac_sweeps.table(spacing=20e-9), tmp_path / "steps.dat")
+    staircase.write(dac_sweeps.table(spacing=20e-9), tmp_path / "steps.dat")
     result = run_post(tmp_path / "steps.dat")
     assert result.returncode == 0, result.stderr
     names = [line.split(" = ")[0] for line in result.stdout.splitlines()]

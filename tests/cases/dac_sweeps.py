@@ -67,11 +67,3 @@ def table(errors=None, final=FINAL, slow=None, knee=0.35, current=80e-6, swap=Fa
         "sweep": np.concatenate(sweep_column),
         "i_force": np.concatenate(force),
     }
-
-
-def write(data, path):
-    names = list(data)
-    with open(path, "w") as out:
-        out.write(" ".join(names) + "\n")
-        for row in zip(*(data[name] for name in names)):
-            out.write(" ".join(f"{value:.9e}" for value in row) + "\n")
