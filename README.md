@@ -37,7 +37,32 @@ The cells are listed below, one file each in cells/.
 
 ## 2. Results
 
-RESULTS_TABLE
+Every figure below comes from the schematic (no block is drawn yet) and was made by `signoff run signoff/divra.toml` in CI, at the three corners of the specification: tt (3.3 V, 27 C), ss_cold (3.0 V, -40 C, wcs passives) and ff_hot (3.6 V, 125 C, bcs passives). Rows marked with 20 seeds are the worst over 20 fixed-seed mismatch runs at each corner. The worst value and the corner where it fell are given. RUN_NAME
+
+| Row | Bench | Limit | Worst | At | Status |
+|---|---|---|---|---|---|
+| Whole ramp, 100 steps of one clock | ramp | 247.5 to 252.5 us, tt | 250.03 us | tt | met |
+| VSOFT at the end of the whole ramp | ramp | 790 to 810 mV | 799.72 mV | ff_hot | met |
+| Step error 1 us after each edge | ramp | at most 1 mV | 0.061 mV | ff_hot | met |
+| Overshoot at the end of the ramp | ramp | at most 2 mV | 0.092 mV | ss_cold | met |
+| Quiescent current after the ramp | ramp | at most 80 uA, tt | 42.2 uA | tt | met |
+| Final VSOFT, 20 seeds | steps | 790 to 810 mV | 797.49 mV | ff_hot | met |
+| Smallest step above 0.4 V, 20 seeds | steps | at least 4 mV | 6.62 mV | ff_hot | met |
+| Largest step above 0.4 V, 20 seeds | steps | at most 12 mV | 9.98 mV | ss_cold | met |
+| VSOFT at the first code, 20 seeds | steps | at most 300 mV | 137.6 mV | ff_hot | met |
+| DAC compliance (own row) | steps | at most 400 mV | 270.4 mV | ff_hot | met |
+| Rising PGOOD trip, 20 seeds | pgood | 628 to 652 mV | 642.72 mV | tt | met |
+| Rejection of 400 kHz VDDA ripple | psrr | at least 20 dB | 63.1 dB | ff_hot | met |
+| Buffer phase margin, CODE 0 and 100 | stability | at least 50 deg | 71.5 deg | ff_hot | met |
+| Buffer unity-gain frequency (own row) | stability | at least 5 MHz | 9.08 MHz | ff_hot | met |
+| VBN helper phase margin (own row) | stability | at least 50 deg | 65.7 deg | ss_cold | met |
+| VSOFT at the first code after power-up | startup | at most 300 mV | STARTUP_FIRST | | STARTUP_STATUS |
+| VSOFT after the ramp, after power-up | startup | 790 to 810 mV | STARTUP_FINAL | | STARTUP_STATUS |
+| Model against transistors | model | at most 2 mV | | | pending, not built |
+| Sequencer testbench and reset test | logic | no failure, no unknown | | | pending, not built |
+| Sequencer flow, violations and slack | flow | none, no negative slack | | | pending, not built |
+
+The two stretch rows (monotonic ramps in the model's Monte Carlo seeds, and integrated VSOFT noise) gate nothing and wait for the model and noise benches. Everything still open is listed, with its reason, in signoff/pending, which CI prints.
 
 ## 3. Running it
 

@@ -93,3 +93,11 @@ The ramp and psrr benches found no operating point at ss_cold: gmin stepping, so
 ## 23. Startup run stopped with the XSPICE truncation tolerance raised
 
 With xtrtol raised to 7 the startup run at tt stopped with a too-small time step while VDDD rose in the second power-up. The startup bench keeps the tolerance that XSPICE sets. The ramp bench keeps the raised one, which gives the same figures as the default within 0.1 mV and runs in a third of the time.
+
+## 24. VSOFT spikes at the major carries (open)
+
+The whole-IP ramps show VSOFT spikes of 104 mV at 64 to 63, 44 mV at 96 to 95 and 39 mV at 32 to 31 (ramp bench at tt), gone well within 1 us, so the settling row passes. While a bit is steered to VDDA its cascode drain sits near VDDA less a VGS, about 2.2 V, and when the bit is steered back to VSOFT that node's charge is dumped into VSOFT. At 64 to 63 the six lower bits do this at once. Drivers that make before they break were tried and were worse (930 mV), because both switches on connect VSOFT to VDDA through the pair. The fix to come is to hold the VDDA-side switch gates at a bias near VSOFT plus a VGS, so that the cascode drains swing little, and the spike stays on the pending list until then.
+
+## 25. Startup bench too slow for CI
+
+The startup bench at ss_cold did not finish in 20 minutes in CI, while every other run of the CI was done after 16. Its two power-ups share one run, because the logic simulator starts once a run, and most of its time goes to the 400 kHz clock running through the slow VDDA ramp, about 48 time points a clock period at every source corner, and to the two ramps with the truncation tolerance that XSPICE sets. Three attempts were made: raising that tolerance to 7 (three times faster, but runs stopped on a too-small time step at the SGOOD_D event during power-up), relaxing reltol to 1e-3 (17% faster at tt, dropped), and giving each power-up its own count of clock pulses with the power-down brought forward from 1.45 to 1.3 ms (kept). The bench is allowed 40 minutes. Running the two supply orders as two parallel runs of one command bench would halve its time.
