@@ -22,8 +22,11 @@ RVBG    vbg_s   vbg    100
 IIREF   vdda    iref   3.2u
 RIREF   iref    vss_r  10Meg
 VIREFR  vss_r   0      1.0
-VRUN    run     0      {vdd}
 VSINK   sink_en 0      0
+
+* RUN rises at 4 us, before the sense ramp, so that a PGOOD pulse at enable
+* is taken as the rising trip
+VRUN    run     0      pwl(0 0 4u 0 4.005u {vdd})
 
 * Sense input up and down at 1 mV/us, behind RS and loaded as VSOFT is
 VSENSE  sense   0      pwl(0 0.55 10u 0.55 160u 0.70 170u 0.70 320u 0.55)
@@ -34,7 +37,7 @@ XLOAD   inp     0      cap_cmim w=36.5u l=36.5u
 * Blocks
 * ----------------------------------------------------------------------------
 XDIV    vbg vref vpg vpgl 0                           divider
-XBIAS   vdda 0 iref nref vbn vbc vdda icmp run sink_en bias
+XBIAS   vdda 0 iref nref vbn vbc vbp vdda icmp run sink_en bias
 XCMP    vdda 0 inp vpg vpgl icmp run pgood            pgood_comp
 XPGOOD  pgood   0      cparasitic c=10f
 

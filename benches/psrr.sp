@@ -35,33 +35,26 @@ BRUN    run     0      V = V(vdda)
 BREL    release 0      V = V(vdda)
 VSINK   sink_en 0      0
 VCODE   code    0      0
+BCODEN  coden   0      V = V(vdda)
 
 * ----------------------------------------------------------------------------
 * Channel, wired as divra_channel from the level-shifter outputs on
 * ----------------------------------------------------------------------------
 XDIV    vbg vref vpg vpgl 0                             divider
 XBUF    vdda 0 vref vrefb vrefb ibuf run                vref_buffer
-XBIAS   vdda 0 iref nref vbn vbc ibuf icmp run sink_en
+XBIAS   vdda 0 iref nref vbn vbc vbp ibuf icmp run sink_en
 +       bias
 XCORE   0 vbn nref d0 d1 d2 d3 d4 d5 d6 vrefb vsoft     dac_core
-XSW     vdda 0 vbc d0 d1 d2 d3 d4 d5 d6 code code code code code code code sink_en release
-+       vsoft dac_switch
+XSW     vdda 0 vbc vbp d0 d1 d2 d3 d4 d5 d6 code code code code code code code
++       coden coden coden coden coden coden coden sink_en release vsoft dac_switch
 XCMP    vdda 0 vsoft vpg vpgl icmp run pgood            pgood_comp
 XLOAD   vsoft   0      cap_cmim w=36.5u l=36.5u
 XPGOOD  pgood   0      cparasitic c=10f
 
-* estimated wire loads, as in divra_channel
-XWVBN   vbn     0      cparasitic c=150f
+* estimated wire loads of the nets outside the core, as in divra_channel
 XWVBC   vbc     0      cparasitic c=80f
 XWVSOFT vsoft   0      cparasitic c=100f
 XWVREFB vrefb   0      cparasitic c=100f
-XWD0    d0      0      cparasitic c=20f
-XWD1    d1      0      cparasitic c=25f
-XWD2    d2      0      cparasitic c=30f
-XWD3    d3      0      cparasitic c=40f
-XWD4    d4      0      cparasitic c=60f
-XWD5    d5      0      cparasitic c=100f
-XWD6    d6      0      cparasitic c=180f
 
 .control
 set num_threads=1

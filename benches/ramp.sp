@@ -12,7 +12,7 @@ Divra ramp bench, whole IP with the sequencer in d_cosim
 
 .param period  = 2.5u
 .param t_reset = 14.7u
-.option method=gear reltol=1e-4
+.option method=gear reltol=1e-4 xtrtol=3
 
 * ----------------------------------------------------------------------------
 * Supplies and references
@@ -59,13 +59,15 @@ XDONE   done    0      cparasitic c=10f
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save v(vsoft) v(clk) v(xdut.xchan.release) vvdda#branch vvddd#branch viref#branch vvbg#branch
+save v(vsoft) v(clk) v(xdut.xchan.run) v(xdut.xchan.release) v(done) v(pgood) v(vdda)
+save vvdda#branch vvddd#branch viref#branch vvbg#branch
 tran 100n 310u uic
+let run = v(xdut.xchan.run)
 let release = v(xdut.xchan.release)
 let i_vdda = -vvdda#branch
 let i_vddd = -vvddd#branch
 let i_iref = viref#branch
 let i_vbg = vvbg#branch
-wrdata ramp.dat vsoft clk release i_vdda i_vddd i_iref i_vbg
+wrdata ramp.dat vsoft clk run release done pgood vdda i_vdda i_vddd i_iref i_vbg
 .endc
 .end

@@ -35,33 +35,34 @@ VB4     b4      0      0
 VB5     b5      0      {vdd}
 VB6     b6      0      {vdd}
 
+* complements, as the level shifters' second outputs
+BB0N    b0n     0      V = {vdd} - V(b0)
+BB1N    b1n     0      V = {vdd} - V(b1)
+BB2N    b2n     0      V = {vdd} - V(b2)
+BB3N    b3n     0      V = {vdd} - V(b3)
+BB4N    b4n     0      V = {vdd} - V(b4)
+BB5N    b5n     0      V = {vdd} - V(b5)
+BB6N    b6n     0      V = {vdd} - V(b6)
+
 * ----------------------------------------------------------------------------
 * Channel, wired as divra_channel but with the probes
 * ----------------------------------------------------------------------------
 XDIV    vbg vref vpg vpgl 0                             divider
 XBUF    vdda 0 vref fb vrefb ibuf run                   vref_buffer
-XBIAS   vdda 0 iref nref vbn_bias vbc ibuf icmp run sink_en
+XBIAS   vdda 0 iref nref vbn_bias vbc vbp ibuf icmp run sink_en
 +       bias
 XCORE   0 vbn nref d0 d1 d2 d3 d4 d5 d6 vrefb vsoft     dac_core
-XSW     vdda 0 vbc d0 d1 d2 d3 d4 d5 d6 b0 b1 b2 b3 b4 b5 b6 sink_en release vsoft
-+       dac_switch
+XSW     vdda 0 vbc vbp d0 d1 d2 d3 d4 d5 d6 b0 b1 b2 b3 b4 b5 b6
++       b0n b1n b2n b3n b4n b5n b6n sink_en release vsoft dac_switch
 XLOAD   vsoft   0      cap_cmim w=36.5u l=36.5u
 
 * ICMP goes to the comparator, idle here
 RICMP   vdda    icmp   100k
 
-* estimated wire loads, as in divra_channel
-XWVBN   vbn     0      cparasitic c=150f
+* estimated wire loads of the nets outside the core, as in divra_channel
 XWVBC   vbc     0      cparasitic c=80f
 XWVSOFT vsoft   0      cparasitic c=100f
 XWVREFB vrefb   0      cparasitic c=100f
-XWD0    d0      0      cparasitic c=20f
-XWD1    d1      0      cparasitic c=25f
-XWD2    d2      0      cparasitic c=30f
-XWD3    d3      0      cparasitic c=40f
-XWD4    d4      0      cparasitic c=60f
-XWD5    d5      0      cparasitic c=100f
-XWD6    d6      0      cparasitic c=180f
 
 * ----------------------------------------------------------------------------
 * Tian's probes: Vt from the driving node x to the loaded node y, It into x

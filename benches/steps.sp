@@ -37,8 +37,10 @@ VIREFR  vss_r   0      1.0
 * edge starting on a multiple of tc, bit i later by i skew. Without the
 * skew the edges of different sources fell a rounding error apart, and
 * runs stopped on a too-small time step there. After code 0 comes DONE,
-* then code 100 and code 0 again with VSOFT forced for compliance.
-.param tc = 0.5u
+* then code 100 and code 0 again with VSOFT forced for compliance. A code
+* is held for seven time constants of RS with the VSOFT filter at ss_cold,
+* so that each value is read settled.
+.param tc = 1.2u
 .param t1 = 4u
 .param te = 5n
 .param skew = 0.2n
@@ -64,6 +66,15 @@ BC3     c3      0      V = V(p3) * V(win)
 BC4     c4      0      V = V(p4) * V(win)
 BC5     c5      0      V = V(p5) * V(win) + {vdd} * V(hundred)
 BC6     c6      0      V = V(p6) * V(win) + {vdd} * V(hundred)
+
+* complements, as the level shifters' second outputs
+BC0N    c0n     0      V = {vdd} - V(c0)
+BC1N    c1n     0      V = {vdd} - V(c1)
+BC2N    c2n     0      V = {vdd} - V(c2)
+BC3N    c3n     0      V = {vdd} - V(c3)
+BC4N    c4n     0      V = {vdd} - V(c4)
+BC5N    c5n     0      V = {vdd} - V(c5)
+BC6N    c6n     0      V = {vdd} - V(c6)
 VSINK   sink_en 0      pwl(0 0 2u 0 {2u+te} {vdd} {tdone+7*skew} {vdd} {tdone+7*skew+te} 0
 +                          {tsweep+7*skew} 0 {tsweep+7*skew+te} {vdd})
 VRUN    run     0      pwl(0 0 2u 0 {2u+te} {vdd})
@@ -71,24 +82,26 @@ VREL    release 0      pwl(0 0 {t1} 0 {t1+te} {vdd})
 
 * MARK holds the code for the post-processor, -1 in DONE, -2 afterwards
 * and -3 before the count.
-* tsweep is 56 us, and the run ends at 73.5 us.
+* tsweep is 128.8 us, and the run ends at 146.3 us.
 BCODE   code    0      V = V(sink_en) > {vdd/2} ? (V(c0) + 2*V(c1) + 4*V(c2) + 8*V(c3)
 +                          + 16*V(c4) + 32*V(c5) + 64*V(c6)) / {vdd} : -1
 VPHASE  phase   0      pwl(0 -1 {t1-tc/2} -1 {t1-tc/2+te} 0 {tsweep-tc/2} 0 {tsweep-tc/2+te} 1)
 BMARK   mark    0      V = V(phase) < -0.5 ? -3 : (V(phase) > 0.5 ? -2 : V(code))
 
 * ----------------------------------------------------------------------------
-* Compliance: VSOFT forced from 0.8 V to 0 in 5 us, at code 100 then code 0
+* Compliance: VSOFT forced from 0.85 V to 0 in 5 us, at code 100 then code 0
 * ----------------------------------------------------------------------------
 * SWEEP is 1 during the first falling ramp and 2 during the second. Every
 * corner here is kept off the code edges by a few skews, for the reason
-* given above.
+* given above. The ramps start above 0.8 V, so that at 0.8 V both already
+* carry the same charging current of the VSOFT filter, which the difference
+* of the two sweeps then takes out.
 .param tf = {10*skew}
 .model force_switch sw vt=0.5 vh=0.1 ron=1 roff=1e12
 VCLOSE  close   0      pwl(0 0 {tsweep+2u+9*skew} 0 {tsweep+2u+9*skew+te} 1)
 SFORCE  vsoft   force  close 0 force_switch
-VFORCE  force   0      pwl(0 0.8 {tsweep+3u+tf} 0.8 {tsweep+8u+tf} 0 {tsweep+9.5u+tf} 0
-+                          {tsweep+10u+tf} 0.8 {tsweep+12u+tf} 0.8 {tsweep+17u+tf} 0)
+VFORCE  force   0      pwl(0 0.85 {tsweep+3u+tf} 0.85 {tsweep+8u+tf} 0 {tsweep+9.5u+tf} 0
++                          {tsweep+10u+tf} 0.85 {tsweep+12u+tf} 0.85 {tsweep+17u+tf} 0)
 VSWEEP  sweep   0      pwl(0 0 {tsweep+3u+tf-2*te} 0 {tsweep+3u+tf-te} 1 {tsweep+8u+tf+te} 1
 +                          {tsweep+8u+tf+2*te} 0 {tsweep+12u+tf-2*te} 0 {tsweep+12u+tf-te} 2
 +                          {tsweep+17u+tf+te} 2 {tsweep+17u+tf+2*te} 0)
@@ -100,33 +113,25 @@ VSWEEP  sweep   0      pwl(0 0 {tsweep+3u+tf-2*te} 0 {tsweep+3u+tf-te} 1 {tsweep
 * ----------------------------------------------------------------------------
 XDIV    vbg vref vpg vpgl 0                             divider
 XBUF    vdda 0 vref vrefb vrefb ibuf run                vref_buffer
-XBIAS   vdda 0 iref nref vbn vbc ibuf icmp run sink_en
+XBIAS   vdda 0 iref nref vbn vbc vbp ibuf icmp run sink_en
 +       bias
 XCORE   0 vbn nref d0 d1 d2 d3 d4 d5 d6 vrefb vsoft     dac_core
-XSW     vdda 0 vbc d0 d1 d2 d3 d4 d5 d6 c0 c1 c2 c3 c4 c5 c6 sink_en release vsoft
-+       dac_switch
+XSW     vdda 0 vbc vbp d0 d1 d2 d3 d4 d5 d6 c0 c1 c2 c3 c4 c5 c6
++       c0n c1n c2n c3n c4n c5n c6n sink_en release vsoft dac_switch
 XQCMP   icmp    icmp   vdda vdda sg13_hv_pmos w=2u l=4u
 XLOAD   vsoft   0      cap_cmim w=36.5u l=36.5u
 
-* estimated wire loads, as in divra_channel
-XWVBN   vbn     0      cparasitic c=150f
+* estimated wire loads of the nets outside the core, as in divra_channel
 XWVBC   vbc     0      cparasitic c=80f
 XWVSOFT vsoft   0      cparasitic c=100f
 XWVREFB vrefb   0      cparasitic c=100f
-XWD0    d0      0      cparasitic c=20f
-XWD1    d1      0      cparasitic c=25f
-XWD2    d2      0      cparasitic c=30f
-XWD3    d3      0      cparasitic c=40f
-XWD4    d4      0      cparasitic c=60f
-XWD5    d5      0      cparasitic c=100f
-XWD6    d6      0      cparasitic c=180f
 
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save v(vsoft) v(mark) v(sweep) vforce#branch
-tran 100n 73.5u
+tran 100n 146.3u
 let i_force = -vforce#branch
 wrdata steps.dat mark vsoft sweep i_force
 .endc

@@ -2,7 +2,7 @@
 * bias.spice  DAC bias mirror, VBN helper and VBC replica
 * ==========================================================================
 
-.subckt bias VDDA VSS IREF NREF VBN VBC IBUF ICMP RUN SINK_EN
+.subckt bias VDDA VSS IREF NREF VBN VBC VBP IBUF ICMP RUN SINK_EN
 
 * SINK_EN complement
 XIS1  SINK_N SINK_EN VDDA VDDA sg13_hv_pmos w=1u   l=0.5u
@@ -37,47 +37,47 @@ XMPS  ICMP   RUN     NPC  VSS  sg13_hv_nmos w=2u   l=0.5u
 * IREF by 60 mV through its cascode and upset IBUF and the buffer.
 XMF1  NF     IREF    VSS  VSS  sg13_hv_nmos w=2u   l=8u
 XMFC1 NFC    IREF    NF   VSS  sg13_hv_nmos w=32u  l=1u   ng=4
-XMFS  PD     RUN     NFC  VSS  sg13_hv_nmos w=2u   l=0.5u
+XMFS  VBP    RUN     NFC  VSS  sg13_hv_nmos w=2u   l=0.5u
 
 * --------------------------------------------------------------------------
 * PMOS mirror, 0.8 uA units
 * --------------------------------------------------------------------------
-* self-cascode diode
-XQD1  PQ     PD      VDDA VDDA sg13_hv_pmos w=2u   l=8u
-XQD2  PQ     PD      VDDA VDDA sg13_hv_pmos w=2u   l=8u
-XQDC1 PD     PD      PQ   VDDA sg13_hv_pmos w=20u  l=1u   ng=2
-XQDC2 PD     PD      PQ   VDDA sg13_hv_pmos w=20u  l=1u   ng=2
+* self-cascode diode, its gate VBP also sets the DUMP follower in dac_switch
+XQD1  PQ     VBP     VDDA VDDA sg13_hv_pmos w=2u   l=8u
+XQD2  PQ     VBP     VDDA VDDA sg13_hv_pmos w=2u   l=8u
+XQDC1 VBP    VBP     PQ   VDDA sg13_hv_pmos w=20u  l=1u   ng=2
+XQDC2 VBP    VBP     PQ   VDDA sg13_hv_pmos w=20u  l=1u   ng=2
 
 * mirror off
-XQPU  PD     RUN     VDDA VDDA sg13_hv_pmos w=1u   l=0.5u
+XQPU  VBP    RUN     VDDA VDDA sg13_hv_pmos w=1u   l=0.5u
 
 * IDAC, 3.2 uA into the reference units
-XQI1  PI     PD      VDDA VDDA sg13_hv_pmos w=2u   l=8u
-XQI2  PI     PD      VDDA VDDA sg13_hv_pmos w=2u   l=8u
-XQI3  PI     PD      VDDA VDDA sg13_hv_pmos w=2u   l=8u
-XQI4  PI     PD      VDDA VDDA sg13_hv_pmos w=2u   l=8u
-XQIC1 PIS    PD      PI   VDDA sg13_hv_pmos w=20u  l=1u   ng=2
-XQIC2 PIS    PD      PI   VDDA sg13_hv_pmos w=20u  l=1u   ng=2
-XQIC3 PIS    PD      PI   VDDA sg13_hv_pmos w=20u  l=1u   ng=2
-XQIC4 PIS    PD      PI   VDDA sg13_hv_pmos w=20u  l=1u   ng=2
+XQI1  PI     VBP     VDDA VDDA sg13_hv_pmos w=2u   l=8u
+XQI2  PI     VBP     VDDA VDDA sg13_hv_pmos w=2u   l=8u
+XQI3  PI     VBP     VDDA VDDA sg13_hv_pmos w=2u   l=8u
+XQI4  PI     VBP     VDDA VDDA sg13_hv_pmos w=2u   l=8u
+XQIC1 PIS    VBP     PI   VDDA sg13_hv_pmos w=20u  l=1u   ng=2
+XQIC2 PIS    VBP     PI   VDDA sg13_hv_pmos w=20u  l=1u   ng=2
+XQIC3 PIS    VBP     PI   VDDA sg13_hv_pmos w=20u  l=1u   ng=2
+XQIC4 PIS    VBP     PI   VDDA sg13_hv_pmos w=20u  l=1u   ng=2
 XQIS  NREF   SINK_N  PIS  VDDA sg13_hv_pmos w=4u   l=0.5u
 
 * replica feeds, 0.8 uA into G and 2.4 uA into VBC
-XQS1  PS     PD      VDDA VDDA sg13_hv_pmos w=2u   l=8u
-XQSC1 GS     PD      PS   VDDA sg13_hv_pmos w=20u  l=1u   ng=2
+XQS1  PS     VBP     VDDA VDDA sg13_hv_pmos w=2u   l=8u
+XQSC1 GS     VBP     PS   VDDA sg13_hv_pmos w=20u  l=1u   ng=2
 XQSS  G      SINK_N  GS   VDDA sg13_hv_pmos w=2u   l=0.5u
-XQV1  PV     PD      VDDA VDDA sg13_hv_pmos w=2u   l=8u
-XQV2  PV     PD      VDDA VDDA sg13_hv_pmos w=2u   l=8u
-XQV3  PV     PD      VDDA VDDA sg13_hv_pmos w=2u   l=8u
-XQVC1 VS     PD      PV   VDDA sg13_hv_pmos w=20u  l=1u   ng=2
-XQVC2 VS     PD      PV   VDDA sg13_hv_pmos w=20u  l=1u   ng=2
-XQVC3 VS     PD      PV   VDDA sg13_hv_pmos w=20u  l=1u   ng=2
+XQV1  PV     VBP     VDDA VDDA sg13_hv_pmos w=2u   l=8u
+XQV2  PV     VBP     VDDA VDDA sg13_hv_pmos w=2u   l=8u
+XQV3  PV     VBP     VDDA VDDA sg13_hv_pmos w=2u   l=8u
+XQVC1 VS     VBP     PV   VDDA sg13_hv_pmos w=20u  l=1u   ng=2
+XQVC2 VS     VBP     PV   VDDA sg13_hv_pmos w=20u  l=1u   ng=2
+XQVC3 VS     VBP     PV   VDDA sg13_hv_pmos w=20u  l=1u   ng=2
 XQVS  VBC    SINK_N  VS   VDDA sg13_hv_pmos w=4u   l=0.5u
 
 * helper bias line, 1.6 uA while RUN is high
-XQH1  PH     PD      VDDA VDDA sg13_hv_pmos w=2u   l=8u
-XQH2  PH     PD      VDDA VDDA sg13_hv_pmos w=2u   l=8u
-XQHC1 HB     PD      PH   VDDA sg13_hv_pmos w=20u  l=1u   ng=2
+XQH1  PH     VBP     VDDA VDDA sg13_hv_pmos w=2u   l=8u
+XQH2  PH     VBP     VDDA VDDA sg13_hv_pmos w=2u   l=8u
+XQHC1 HB     VBP     PH   VDDA sg13_hv_pmos w=20u  l=1u   ng=2
 XMHB  HB     HB      VSS  VSS  sg13_hv_nmos w=2u   l=8u
 
 * --------------------------------------------------------------------------

@@ -164,7 +164,7 @@ XUR4     NREF  VBN  VSS  VSS  sg13_hv_nmos w=10u l=10u
 * --------------------------------------------------------------------------
 * Dummies
 * --------------------------------------------------------------------------
-* spare site of the 11 x 12 array and its ring of 50
+* spare sites of the 13 x 11 array (three at each corner) and its ring of 52
 XUD1     VSS   VSS  VSS  VSS  sg13_hv_nmos w=10u l=10u
 XUD2     VSS   VSS  VSS  VSS  sg13_hv_nmos w=10u l=10u
 XUD3     VSS   VSS  VSS  VSS  sg13_hv_nmos w=10u l=10u
@@ -216,6 +216,19 @@ XUD48    VSS   VSS  VSS  VSS  sg13_hv_nmos w=10u l=10u
 XUD49    VSS   VSS  VSS  VSS  sg13_hv_nmos w=10u l=10u
 XUD50    VSS   VSS  VSS  VSS  sg13_hv_nmos w=10u l=10u
 XUD51    VSS   VSS  VSS  VSS  sg13_hv_nmos w=10u l=10u
+XUD52    VSS   VSS  VSS  VSS  sg13_hv_nmos w=10u l=10u
+XUD53    VSS   VSS  VSS  VSS  sg13_hv_nmos w=10u l=10u
+XUD54    VSS   VSS  VSS  VSS  sg13_hv_nmos w=10u l=10u
+XUD55    VSS   VSS  VSS  VSS  sg13_hv_nmos w=10u l=10u
+XUD56    VSS   VSS  VSS  VSS  sg13_hv_nmos w=10u l=10u
+XUD57    VSS   VSS  VSS  VSS  sg13_hv_nmos w=10u l=10u
+XUD58    VSS   VSS  VSS  VSS  sg13_hv_nmos w=10u l=10u
+XUD59    VSS   VSS  VSS  VSS  sg13_hv_nmos w=10u l=10u
+XUD60    VSS   VSS  VSS  VSS  sg13_hv_nmos w=10u l=10u
+XUD61    VSS   VSS  VSS  VSS  sg13_hv_nmos w=10u l=10u
+XUD62    VSS   VSS  VSS  VSS  sg13_hv_nmos w=10u l=10u
+XUD63    VSS   VSS  VSS  VSS  sg13_hv_nmos w=10u l=10u
+XUD64    VSS   VSS  VSS  VSS  sg13_hv_nmos w=10u l=10u
 
 * --------------------------------------------------------------------------
 * RS

@@ -2,32 +2,21 @@
 * dac_switch.spice  DAC cascodes, current steering and VSOFT clamp
 * ==========================================================================
 
-.subckt dac_switch VDDA VSS VBC D0 D1 D2 D3 D4 D5 D6 B0 B1 B2 B3 B4 B5 B6
-+ SINK_EN RELEASE VSOFT
+.subckt dac_switch VDDA VSS VBC VBP D0 D1 D2 D3 D4 D5 D6 B0 B1 B2 B3 B4 B5 B6
++ B0_N B1_N B2_N B3_N B4_N B5_N B6_N SINK_EN RELEASE VSOFT
 
 * --------------------------------------------------------------------------
 * Control inverters
 * --------------------------------------------------------------------------
 XIS1  SINK_N SINK_EN VDDA VDDA sg13_hv_pmos w=1u   l=0.5u
 XIS2  SINK_N SINK_EN VSS  VSS  sg13_hv_nmos w=0.5u l=0.5u
-XIR1  HOLD   RELEASE VDDA VDDA sg13_hv_pmos w=1u   l=0.5u
-XIR2  HOLD   RELEASE VSS  VSS  sg13_hv_nmos w=0.5u l=0.5u
 
-* bit complements, sized for their switch gates
-XIB0P B0_N   B0      VDDA VDDA sg13_hv_pmos w=1u   l=0.5u
-XIB0N B0_N   B0      VSS  VSS  sg13_hv_nmos w=0.5u l=0.5u
-XIB1P B1_N   B1      VDDA VDDA sg13_hv_pmos w=1u   l=0.5u
-XIB1N B1_N   B1      VSS  VSS  sg13_hv_nmos w=0.5u l=0.5u
-XIB2P B2_N   B2      VDDA VDDA sg13_hv_pmos w=1u   l=0.5u
-XIB2N B2_N   B2      VSS  VSS  sg13_hv_nmos w=0.5u l=0.5u
-XIB3P B3_N   B3      VDDA VDDA sg13_hv_pmos w=1u   l=0.5u
-XIB3N B3_N   B3      VSS  VSS  sg13_hv_nmos w=0.5u l=0.5u
-XIB4P B4_N   B4      VDDA VDDA sg13_hv_pmos w=2u   l=0.5u
-XIB4N B4_N   B4      VSS  VSS  sg13_hv_nmos w=1u   l=0.5u
-XIB5P B5_N   B5      VDDA VDDA sg13_hv_pmos w=2u   l=0.5u
-XIB5N B5_N   B5      VSS  VSS  sg13_hv_nmos w=1u   l=0.5u
-XIB6P B6_N   B6      VDDA VDDA sg13_hv_pmos w=4u   l=0.5u
-XIB6N B6_N   B6      VSS  VSS  sg13_hv_nmos w=2u   l=0.5u
+* The clamp closes at once but opens over about 0.3 us. Released in a few
+* ns, VSOFT outran the VBN helper and the buffer and overshot by 7 mV at
+* ff_hot.
+XIR1  HOLD   RELEASE VDDA VDDA sg13_hv_pmos w=1u   l=0.5u
+XIR2  HOLD   RELEASE VSS  VSS  sg13_hv_nmos w=0.3u l=8u
+XHC   VSS    HOLD    VSS  VSS  sg13_hv_nmos w=14u  l=14u
 
 * --------------------------------------------------------------------------
 * VBC pull-down
@@ -48,29 +37,72 @@ XMC5  S5     VBC     D5   VSS  sg13_hv_nmos w=64u  l=0.5u ng=8
 XMC6  S6     VBC     D6   VSS  sg13_hv_nmos w=128u l=0.5u ng=16
 
 * --------------------------------------------------------------------------
-* Steering pairs
+* Steering pairs, to VSOFT or to DUMP
 * --------------------------------------------------------------------------
-* Width scales with the bit current, so every switch drops under 8 mV
-* (bit 6, 51.2 uA at VSOFT = 0.8 V). The VDDA side matches it.
-XMO0  VSOFT  B0      S0   VSS  sg13_hv_nmos w=0.5u l=0.5u
-XMA0  VDDA   B0_N    S0   VSS  sg13_hv_nmos w=0.5u l=0.5u
-XMO1  VSOFT  B1      S1   VSS  sg13_hv_nmos w=0.5u l=0.5u
-XMA1  VDDA   B1_N    S1   VSS  sg13_hv_nmos w=0.5u l=0.5u
-XMO2  VSOFT  B2      S2   VSS  sg13_hv_nmos w=1u   l=0.5u
-XMA2  VDDA   B2_N    S2   VSS  sg13_hv_nmos w=1u   l=0.5u
-XMO3  VSOFT  B3      S3   VSS  sg13_hv_nmos w=2u   l=0.5u
-XMA3  VDDA   B3_N    S3   VSS  sg13_hv_nmos w=2u   l=0.5u
-XMO4  VSOFT  B4      S4   VSS  sg13_hv_nmos w=4u   l=0.5u
-XMA4  VDDA   B4_N    S4   VSS  sg13_hv_nmos w=4u   l=0.5u
-XMO5  VSOFT  B5      S5   VSS  sg13_hv_nmos w=8u   l=0.5u
-XMA5  VDDA   B5_N    S5   VSS  sg13_hv_nmos w=8u   l=0.5u
-XMO6  VSOFT  B6      S6   VSS  sg13_hv_nmos w=16u  l=0.5u ng=2
-XMA6  VDDA   B6_N    S6   VSS  sg13_hv_nmos w=16u  l=0.5u ng=2
+* DUMP follows VSOFT, so a cascode drain sits at the same voltage whichever
+* way its bit is steered and steering it back moves no charge into VSOFT.
+* The switches are small because each one's channel charge reaches VSOFT
+* at every edge. Bit 6 drops about 15 mV at 51.2 uA and VSOFT = 0.8 V.
+XMO0  VSOFT  B0      S0   VSS  sg13_hv_nmos w=0.3u l=0.45u
+XMA0  DUMP   B0_N    S0   VSS  sg13_hv_nmos w=0.3u l=0.45u
+XMO1  VSOFT  B1      S1   VSS  sg13_hv_nmos w=0.3u l=0.45u
+XMA1  DUMP   B1_N    S1   VSS  sg13_hv_nmos w=0.3u l=0.45u
+XMO2  VSOFT  B2      S2   VSS  sg13_hv_nmos w=0.3u l=0.45u
+XMA2  DUMP   B2_N    S2   VSS  sg13_hv_nmos w=0.3u l=0.45u
+XMO3  VSOFT  B3      S3   VSS  sg13_hv_nmos w=0.5u l=0.45u
+XMA3  DUMP   B3_N    S3   VSS  sg13_hv_nmos w=0.5u l=0.45u
+XMO4  VSOFT  B4      S4   VSS  sg13_hv_nmos w=1u   l=0.45u
+XMA4  DUMP   B4_N    S4   VSS  sg13_hv_nmos w=1u   l=0.45u
+XMO5  VSOFT  B5      S5   VSS  sg13_hv_nmos w=2u   l=0.45u
+XMA5  DUMP   B5_N    S5   VSS  sg13_hv_nmos w=2u   l=0.45u
+XMO6  VSOFT  B6      S6   VSS  sg13_hv_nmos w=4u   l=0.45u
+XMA6  DUMP   B6_N    S6   VSS  sg13_hv_nmos w=4u   l=0.45u
 
 * --------------------------------------------------------------------------
-* VSOFT clamp
+* DUMP follower
 * --------------------------------------------------------------------------
-* on while RELEASE is low, 80 uA from RS at about 30 mV
-XMCL  VSOFT  HOLD    VSS  VSS  sg13_hv_nmos w=4u   l=0.5u
+* Symmetric OTA with PMOS inputs for VSOFT down to 0 V, so its output G can
+* rise to VDSAT below VDDA, and an NMOS follower that sources the steered
+* current (21.6 to 101.6 uA) from VDDA. Tail 1.6 uA from VBP while SINK_EN
+* is high, so the follower draws nothing after the ramp.
+XFT1  FT     VBP     VDDA VDDA sg13_hv_pmos w=2u   l=8u
+XFT2  FT     VBP     VDDA VDDA sg13_hv_pmos w=2u   l=8u
+XFTC1 FTC    VBP     FT   VDDA sg13_hv_pmos w=20u  l=1u   ng=2
+XFTC2 FTC    VBP     FT   VDDA sg13_hv_pmos w=20u  l=1u   ng=2
+XFTS  TAIL   SINK_N  FTC  VDDA sg13_hv_pmos w=2u   l=0.5u
+
+* input pair, DUMP on the inverting side
+XF1   FA     DUMP    TAIL VDDA sg13_hv_pmos w=8u   l=2u
+XF2   FB     VSOFT   TAIL VDDA sg13_hv_pmos w=8u   l=2u
+
+* mirrors, unity
+XF3   FA     FA      VSS  VSS  sg13_hv_nmos w=2u   l=4u
+XF4   FB     FB      VSS  VSS  sg13_hv_nmos w=2u   l=4u
+XF5   FC     FA      VSS  VSS  sg13_hv_nmos w=2u   l=4u
+XF6   G      FB      VSS  VSS  sg13_hv_nmos w=2u   l=4u
+XF7   FC     FC      VDDA VDDA sg13_hv_pmos w=4u   l=4u
+XF8   G      FC      VDDA VDDA sg13_hv_pmos w=4u   l=4u
+
+* dominant pole at G, about 8 MHz of unity gain
+XFCC  G      VSS               cap_cmim w=18u  l=18u
+
+* follower near weak inversion at 21.6 uA
+XFN   VDDA   G       DUMP VSS  sg13_hv_nmos w=40u  l=0.5u ng=4
+
+* off: G and DUMP low, so no cascode drain waits high for the next START
+XFG   G      SINK_N  VSS  VSS  sg13_hv_nmos w=0.5u l=0.5u
+XFD   DUMP   SINK_N  VSS  VSS  sg13_hv_nmos w=2u   l=0.5u
+
+* --------------------------------------------------------------------------
+* VSOFT clamp and filter
+* --------------------------------------------------------------------------
+* on while RELEASE is low, 80 uA from RS at about 8 mV, so the race between
+* the buffer and the DAC at START barely moves VSOFT
+XMCL  VSOFT  HOLD    VSS  VSS  sg13_hv_nmos w=16u  l=0.5u ng=2
+
+* CF, 12 pF, makes a 0.15 us pole with RS. It spreads what charge the
+* switches still move over six times the 2 pF load, and a step still
+* settles to 0.1 mV in 1 us at ss_cold.
+XCF   VSOFT  VSS               cap_cmim w=90u  l=90u
 
 .ends dac_switch

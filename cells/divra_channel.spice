@@ -23,11 +23,12 @@ XBUF   VDDA VSS VREF VREFB VREFB IBUF RUN             vref_buffer
 * ----------------------------------------------------------------------------
 * Bias and current-sink DAC
 * ----------------------------------------------------------------------------
-XBIAS  VDDA VSS IREF NREF VBN VBC IBUF ICMP RUN SINK_EN
+XBIAS  VDDA VSS IREF NREF VBN VBC VBP IBUF ICMP RUN SINK_EN
 +      bias
 XCORE  VSS VBN NREF D0 D1 D2 D3 D4 D5 D6 VREFB VSOFT
 +      dac_core
-XSW    VDDA VSS VBC D0 D1 D2 D3 D4 D5 D6 B0 B1 B2 B3 B4 B5 B6 SINK_EN RELEASE VSOFT
+XSW    VDDA VSS VBC VBP D0 D1 D2 D3 D4 D5 D6 B0 B1 B2 B3 B4 B5 B6
++      B0_N B1_N B2_N B3_N B4_N B5_N B6_N SINK_EN RELEASE VSOFT
 +      dac_switch
 
 * ----------------------------------------------------------------------------
@@ -54,18 +55,11 @@ XLS9   VDDA VDDD VSS RELEASE_D HOLD RELEASE RELEASE_N level_shifter
 * Estimated wire loads
 * ----------------------------------------------------------------------------
 * Lengths come from a 250 um square core with the shifters and bias at one
-* edge, at about 0.2 fF/um of Metal2 or Metal3 over field. They are removed
-* from a net once it is drawn and extracted.
-XWVBN   VBN   VSS cparasitic c=150f
+* edge, at about 0.2 fF/um of Metal2 or Metal3 over field. VBN and the bit
+* lines D0 to D6 are drawn in dac_core and come with its extraction. VSOFT
+* and VREFB keep their loads for the routing outside the core.
 XWVBC   VBC   VSS cparasitic c=80f
 XWVSOFT VSOFT VSS cparasitic c=100f
 XWVREFB VREFB VSS cparasitic c=100f
-XWD0    D0    VSS cparasitic c=20f
-XWD1    D1    VSS cparasitic c=25f
-XWD2    D2    VSS cparasitic c=30f
-XWD3    D3    VSS cparasitic c=40f
-XWD4    D4    VSS cparasitic c=60f
-XWD5    D5    VSS cparasitic c=100f
-XWD6    D6    VSS cparasitic c=180f
 
 .ends divra_channel

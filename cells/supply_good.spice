@@ -77,11 +77,16 @@ XMO4  GOOD DN VSS  VSS  sg13_hv_nmos w=2u l=0.45u
 XMO5  HOLD GOOD VDDA VDDA sg13_hv_pmos w=2u l=0.45u
 XMO6  HOLD GOOD VSS  VSS  sg13_hv_nmos w=1u l=0.45u
 
-* SGOOD_D through two VDDD inverters, so it is low while VDDA is absent
+* SGOOD_D = NOR(GOODB, HOLD) on VDDD, so it is low while VDDA is absent and
+* whenever HOLD holds the level shifters. Taken from GOOD alone, a dip that
+* left GOOD between the two buffers' thresholds raised HOLD and kept
+* SGOOD_D high, and the sequencer never restarted.
 XMO7  GOODB   GOOD  VDDD VDDD sg13_hv_pmos w=2u l=0.45u
 XMO8  GOODB   GOOD  VSS  VSS  sg13_hv_nmos w=0.5u l=0.45u
-XMO9  SGOOD_D GOODB VDDD VDDD sg13_hv_pmos w=2u l=0.45u
-XMO10 SGOOD_D GOODB VSS  VSS  sg13_hv_nmos w=0.5u l=0.45u
+XMO9  NOR2    GOODB VDDD VDDD sg13_hv_pmos w=2u l=0.45u
+XMO10 SGOOD_D HOLD  NOR2 VDDD sg13_hv_pmos w=2u l=0.45u
+XMO11 SGOOD_D GOODB VSS  VSS  sg13_hv_nmos w=0.5u l=0.45u
+XMO12 SGOOD_D HOLD  VSS  VSS  sg13_hv_nmos w=0.5u l=0.45u
 
 * estimated wire loads
 XWX    X    VSS cparasitic c=5f

@@ -9,7 +9,9 @@ The plan of the channel was reviewed before design work started, by working
 concrete cases through it at the worst corner. The table below lists each
 finding with its failing case, its severity, the fix taken and the test or run
 that covers it. Findings 1 to 7 came from the first review of the plan, and
-finding 8 from a second reading of it.
+finding 8 from a second reading of it. Findings 9 to 13 came from the review
+of the first circuit, and findings 14 to 16 from the review of the DUMP
+steering and the supply-good reset before they were built (section 3).
 
 .. list-table::
    :header-rows: 1
@@ -81,6 +83,79 @@ finding 8 from a second reading of it.
      - See section 2.
      - helper_pm_deg of the stability bench (own row helper_phase_margin, at
        least 50 degrees) and settle_error_mv of the ramp bench.
+   * - DR-9
+     - At tt VSOFT spiked by 104 mV at the 64 to 63 carry, 44 mV at 96 to 95,
+       39 mV at 32 to 31 and about 150 mV at START, each gone within 1 us.
+       A bit steered to VDDA left its cascode drain near 2.2 V.
+     - high
+     - The steered current goes to DUMP, which a follower holds at VSOFT.
+       Small steering switches driven by both level-shifter outputs, a
+       12 pF filter at VSOFT and a wider clamp (section 3).
+     - glitch_mv of the ramp bench, own row glitch (at most 8 mV), at the
+       three corners.
+   * - DR-10
+     - A 1.5 us dip of VDDA to 2.0 V between two clock edges clamped VSOFT,
+       but SGOOD_D was low for less than a clock, so the sequencer stayed in
+       DONE and VSOFT jumped from 0 to 0.8 V when HOLD fell.
+     - high
+     - SGOOD_D low resets the sequencer at once, its release synchronised.
+       SGOOD_D is low whenever HOLD is high (finding 14).
+     - The dip bench, in DONE and mid-ramp at the three corners: rise_mv
+       (own row dip_rise, at most 12 mV), restart_clocks (own row
+       dip_restart, exactly 101) and final_mv (own row dip_final).
+   * - DR-11
+     - Settling stopped before the DONE edge and overshoot looked upward
+       only, so a dip of VSOFT at the handover passed every row.
+     - medium
+     - The DONE edge joins the settling and glitch figures, and the ramp
+       bench prints undershoot_mv.
+     - settle_error_mv and glitch_mv up to the DONE edge, and own row
+       undershoot (at most 2 mV), at the three corners.
+   * - DR-12
+     - PGOOD was not watched in the whole IP, and the pgood bench held RUN
+       high, so a PGOOD pulse at every START passed CI.
+     - medium
+     - The ramp bench saves PGOOD, and the pgood bench raises RUN at 4 us.
+     - pgood_rises (own row, exactly one) and pgood_vsoft_mv (own row, 628
+       to 652 mV) of the ramp bench, and rise_mv of the pgood bench with its
+       RUN edge.
+   * - DR-13
+     - CI took 49 minutes on 8 cores and failed at the startup bench's
+       40-minute limit, and make ramp on a fresh clone stopped because
+       matplotlib was missing.
+     - medium
+     - The two supply orders and the two dips run side by side in command
+       benches, the whole-IP decks use the XSPICE truncation tolerance 3,
+       and the Makefile makes its own Python environment.
+     - CI's own time in each closing note, and make ramp and make test in
+       a fresh clone with an empty HOME.
+   * - DR-14
+     - At tt a dip to 2.407 V for 1.5 us raised HOLD to 2.55 V but left
+       GOOD at 0.61 V, inside the band between the VDDA and VDDD buffers'
+       thresholds, so SGOOD_D stayed high. The sequencer stayed in DONE and
+       VSOFT rose by 804 mV in one clock.
+     - high
+     - SGOOD_D is NOR(GOODB, HOLD) on VDDD, so it falls whenever HOLD holds
+       the level shifters.
+     - The dip from 2.400 to 2.425 V in 1 mV steps on the supply_good block
+       with ten level shifters, run once (section 3). The dip bench's 2.0 V
+       dip does not reach this band.
+   * - DR-15
+     - With the clamp released in a few ns, the RELEASE edge overshot by
+       7.2 mV at ff_hot, and by 8.27 mV in one of four mismatch seeds.
+     - medium
+     - The clamp opens over about 0.3 us through a weak pull-down into a
+       MOS capacitor, so VSOFT no longer outruns the VBN helper.
+     - glitch_mv of the ramp bench at the three corners, and four mismatch
+       seeds at ff_hot run once on the extracted core, 5.5 to 6.2 mV.
+   * - DR-16
+     - With 14 pF at VSOFT the steps bench read compliance at 799.9 mV,
+       because its reference at 0.8 V mixed samples before and on the
+       forcing ramp, and 0.5 us per code left 0.69 mV unsettled at ss_cold.
+     - medium
+     - The forcing ramps start at 0.85 V, and each code is held 1.2 us.
+     - compliance_mv (own row dac_compliance) and the step rows of the
+       steps bench at the three corners.
 
 2. VBN helper loop
 ==================
@@ -95,5 +170,35 @@ The margin is then 65 to 79 degrees over the corners and crossings of the
 block bench (benches/blocks/dac_dynamic.sp), and the code-100 sink current
 settles to 1% within 1.3 to 1.9 us of SINK_EN rising at the three corners,
 against the 2.5 us of START. START therefore stays one clock long, and the
-ramp bench's settling error, which includes the RELEASE edge, checks it. The stability bench probes this loop at CODE 0 and 100 and prints the
-worse margin as helper_pm_deg, held to 50 degrees by the project's own row.
+ramp bench's settling error, which includes the RELEASE edge, checks it. The
+stability bench probes this loop at CODE 0 and 100 and prints the worse
+margin as helper_pm_deg, held to 50 degrees by the project's own row. With
+the DUMP steering of section 3 the block bench gives 71.5 degrees and a
+sink settled in 1.7 us at tt, and 61.8 to 75.5 degrees and 1.63 to 1.8 us at
+the four crossings of the design notes.
+
+3. DUMP steering and supply-good reset
+======================================
+
+The fixes of findings DR-9 and DR-10 change the DAC's steering, add a
+follower and a bias line, and add a reset path to the sequencer, so they
+were reviewed before they were built. The reviewer was given the
+specification, the architecture and the proposed cells, and simulated the
+whole IP and single blocks at the worst corners. Findings DR-14 to DR-16
+came from that review, and each fix was built before the cells landed.
+
+Parts that the review tried to break and could not are listed below.
+
+- The whole-IP ramp at ff_hot and ss_cold: settling 0.14 and 0.10 mV,
+  carry glitches at most 1.0 mV, the START edge 1.5 to 1.7 mV and the DONE
+  edge 0.3 mV. DUMP tracked VSOFT within 0.4 to 4.4 mV.
+- Loop gain by Tian's probe at tt, ss_cold, ff_hot and ss at 125 C: buffer
+  73 to 82 degrees, VBN helper 65.6 to 78.6 degrees, DUMP follower 72 to 76
+  degrees.
+- The level shifters under a slow HOLD sweep: both outputs are high for
+  HOLD between 1.2 and 1.5 V at tt, which would turn on both switches of a
+  pair, but dynamic dips showed only 3 to 5 ns of it.
+
+The review did not run the startup, psrr, pgood, noise and model benches,
+the Icarus reset test, the stock flow, whole-IP dips at ss_cold and ff_hot,
+or any extracted layout. Those that exist now are run by CI.

@@ -1,25 +1,25 @@
 # ============================================================================
 # startup.py  startup bench figures from both supply orders
 # ============================================================================
-"""Figures of the startup bench, read from $SIGNOFF_DIR.
+"""Figures of the startup bench, read from the run folders in $SIGNOFF_DIR.
 
-startup.dat holds two power-ups of the whole IP from a 1 ms VDDA ramp, VDDD
-first and then VDDA first; its ORDER column is 0 during the first.
-first_mv is VSOFT one clock after RELEASE rises, just before the next edge.
-final_mv is VSOFT 20 us after DONE rises. Each is the worse of the two orders.
+startup_vddd_first/startup.dat and startup_vdda_first/startup.dat each hold
+one power-up of the whole IP from a 1 ms VDDA ramp, in the two supply
+orders. first_mv is VSOFT one clock after RELEASE rises, just before the
+next edge. final_mv is VSOFT 20 us after DONE rises. Each is the worse of
+the two orders.
 
-    python3 -m measure.startup [TABLE]
+    python3 -m measure.startup [FOLDER]
 """
 import sys
 
-import numpy as np
 
 from measure.ramp import BEFORE_EDGE, midpoint, release_edge
 from measure.waveform import (MeasureError, check_time, crossings, read_table, report,
                               value_at)
 
 ORDERS = ["vddd_first", "vdda_first"]
-COLUMNS = ["time", "vsoft", "clk", "release", "done", "order"]
+COLUMNS = ["time", "vsoft", "clk", "release", "done"]
 AFTER_DONE = 20e-6
 NOMINAL = 0.8
 
@@ -39,17 +39,6 @@ def one_order(table):
     }
 
 
-def split(table):
-    """The two power-ups of one run, by the ORDER column."""
-    second = table["order"] > 0.5
-    parts = []
-    for order, rows in zip(ORDERS, (~second, second)):
-        if np.count_nonzero(rows) < 2:
-            raise MeasureError(f"{order}: no rows in the run")
-        parts.append({name: values[rows] for name, values in table.items()})
-    return parts
-
-
 def measure(tables):
     results = []
     for order, table in zip(ORDERS, tables):
@@ -62,9 +51,12 @@ def measure(tables):
     return {"first_mv": first * 1e3, "final_mv": final * 1e3}
 
 
+def read_orders(folder):
+    return [read_table(folder / f"startup_{order}" / "startup.dat", COLUMNS) for order in ORDERS]
+
+
 def main(argv):
-    return report("startup", argv, "startup.dat",
-                  lambda path: measure(split(read_table(path, COLUMNS))))
+    return report("startup", argv, "", lambda folder: measure(read_orders(folder)))
 
 
 if __name__ == "__main__":

@@ -4,7 +4,7 @@
 """Figures of the steps bench, read from steps.dat in $SIGNOFF_DIR.
 
 The channel is stepped through CODE 100 to 0 and then DONE, one code every
-0.5 us, with MARK holding the code (-1 in DONE, -2 afterwards). VSOFT of
+1.2 us, with MARK holding the code (-1 in DONE, -2 afterwards). VSOFT of
 each code is read 50 ns before the code changes. After that VSOFT is forced
 from 0.8 V to 0, once with CODE = 100 (SWEEP = 1) and once with CODE = 0
 (SWEEP = 2), and I_FORCE is the current that the forcing source delivers.

@@ -34,10 +34,16 @@ module sequencer #(
     logic [1:0] start_count;
     logic       go;
     logic       step;
+    logic       reset_n;
+
+    // A loss of supply-good resets at once, because HOLD can release the
+    // level shifters again before the next clock edge. Its release is
+    // synchronised by supply_sync.
+    assign reset_n = RST_N & SGOOD_D;
 
     // input synchronisers
-    always_ff @(posedge CLK or negedge RST_N) begin
-        if (!RST_N) begin
+    always_ff @(posedge CLK or negedge reset_n) begin
+        if (!reset_n) begin
             enable_sync <= 2'b00;
             supply_sync <= 2'b00;
         end else begin
@@ -50,8 +56,8 @@ module sequencer #(
     assign step = (prescale == ((3'd1 << divide) - 3'd1));
 
     // state and outputs, every output from a flop
-    always_ff @(posedge CLK or negedge RST_N) begin
-        if (!RST_N) begin
+    always_ff @(posedge CLK or negedge reset_n) begin
+        if (!reset_n) begin
             state       <= OFF;
             divide      <= 2'd0;
             prescale    <= 3'd0;

@@ -23,7 +23,6 @@ def power_up(first=0.0, final=0.8, done_high=1.2):
     done_at = staircase.edge_time(staircase.RELEASE_EDGE + 101)
     table["done"] = np.where(time >= done_at, done_high, 0.0)
     table["vsoft"] = np.where(time >= done_at, final, table["vsoft"])
-    table["order"] = np.zeros_like(time)
     return {name: table[name] for name in startup.COLUMNS}
 
 
@@ -55,27 +54,19 @@ def test_no_done_fails():
         startup.measure([power_up(), table])
 
 
-def write(first_order, second_order, path):
-    """Both power-ups in one table, the second shifted after the first."""
-    shift = first_order["time"][-1] + 10e-9
-    joined = {}
-    for name in startup.COLUMNS:
-        if name == "order":
-            joined[name] = np.concatenate([np.zeros_like(first_order["time"]),
-                                           np.ones_like(second_order["time"])])
-        elif name == "time":
-            joined[name] = np.concatenate([first_order["time"], second_order["time"] + shift])
-        else:
-            joined[name] = np.concatenate([first_order[name], second_order[name]])
-    staircase.write(joined, path)
+def write(first_order, second_order, folder):
+    """Each power-up in its own run folder, as the bench leaves them."""
+    for order, table in zip(startup.ORDERS, (first_order, second_order)):
+        (folder / f"startup_{order}").mkdir()
+        staircase.write(table, folder / f"startup_{order}" / "startup.dat")
 
 
 def run_post(folder):
-    return post_command("startup", folder / "startup.dat")
+    return post_command("startup", folder)
 
 
 def test_command(tmp_path):
-    write(power_up(first=0.1), power_up(first=0.2), tmp_path / "startup.dat")
+    write(power_up(first=0.1), power_up(first=0.2), tmp_path)
     result = run_post(tmp_path)
     assert result.returncode == 0, result.stderr
     assert result.stdout.splitlines() == ["first_mv = 200.0000", "final_mv = 800.0000"]
@@ -86,22 +77,21 @@ def test_command_worse_order_either_way(tmp_path, swap):
     orders = [power_up(first=0.1, final=0.8), power_up(first=0.2, final=0.806)]
     if swap:
         orders.reverse()
-    write(*orders, tmp_path / "startup.dat")
+    write(*orders, tmp_path)
     result = run_post(tmp_path)
     assert result.returncode == 0, result.stderr
     assert result.stdout.splitlines() == ["first_mv = 200.0000", "final_mv = 806.0000"]
 
 
 def test_command_missing_order_fails(tmp_path):
-    table = power_up()
-    table["order"] = np.zeros_like(table["time"])
-    staircase.write(table, tmp_path / "startup.dat")
+    write(power_up(), power_up(), tmp_path)
+    (tmp_path / "startup_vdda_first" / "startup.dat").unlink()
     result = run_post(tmp_path)
     assert result.returncode != 0
-    assert "vdda_first: no rows" in result.stderr
+    assert "startup_vdda_first/startup.dat: file not found" in result.stderr
 
 
 def test_command_missing_file_fails(tmp_path):
     result = run_post(tmp_path)
     assert result.returncode != 0
-    assert "startup.dat: file not found" in result.stderr
+    assert "startup_vddd_first/startup.dat: file not found" in result.stderr

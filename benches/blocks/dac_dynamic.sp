@@ -68,13 +68,22 @@ VB5     b5      0      dc {vdd} pwl(0 0 2u 0 {2u+te} {vdd}
 VB6     b6      0      dc {vdd} pwl(0 0 2u 0 {2u+te} {vdd}
 + {17u+ts} {vdd} {17u+ts+te} 0)
 
+* complements, as the level shifters' second outputs
+BB0N    b0n     0      V = {vdd} - V(b0)
+BB1N    b1n     0      V = {vdd} - V(b1)
+BB2N    b2n     0      V = {vdd} - V(b2)
+BB3N    b3n     0      V = {vdd} - V(b3)
+BB4N    b4n     0      V = {vdd} - V(b4)
+BB5N    b5n     0      V = {vdd} - V(b5)
+BB6N    b6n     0      V = {vdd} - V(b6)
+
 * --------------------------------------------------------------------------
 * Bias, core and switches as wired in the channel, with wire loads
 * --------------------------------------------------------------------------
-XBIAS   vdda 0 iref nref vbn_bias vbc ibuf icmp run sink_en       bias
+XBIAS   vdda 0 iref nref vbn_bias vbc vbp ibuf icmp run sink_en       bias
 XCORE   0 vbn nref d0 d1 d2 d3 d4 d5 d6 vrefb vsoft             dac_core
-XSW     vdda 0 vbc d0 d1 d2 d3 d4 d5 d6 b0 b1 b2 b3 b4 b5 b6 sink_en release vsoft
-+       dac_switch
+XSW     vdda 0 vbc vbp d0 d1 d2 d3 d4 d5 d6 b0 b1 b2 b3 b4 b5 b6
++       b0n b1n b2n b3n b4n b5n b6n sink_en release vsoft dac_switch
 XLOAD   vsoft   0      cap_cmim w=36.5u l=36.5u
 
 XWVBN   vbn     0      cparasitic c=150f

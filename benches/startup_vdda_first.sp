@@ -1,6 +1,6 @@
-Divra startup bench, whole IP from slow supply ramps in both orders
+Divra startup bench, whole IP powered up with VDDA first
 * ==========================================================================
-* startup.sp  power-up with EN high, VDDD first then VDDA first
+* startup_vdda_first.sp  power-up with EN high, VDDA before VDDD
 * ==========================================================================
 
 .lib cornerMOShv.lib mos_tt
@@ -11,20 +11,16 @@ Divra startup bench, whole IP from slow supply ramps in both orders
 .model divra_sequencer d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/sequencer.vvp"]
 
 .param period = 2.5u
-.option method=gear reltol=1e-4
+.option method=gear reltol=1e-4 xtrtol=3
 
 * ----------------------------------------------------------------------------
-* Supplies, two power-ups in one run
+* Supplies
 * ----------------------------------------------------------------------------
-* First VDDD, then VDDA from 0 in 1 ms. Both fall at 1.3 ms, 90 us after
-* DONE at ss_cold. From 1.4 ms VDDA comes first, then VDDD at 2.45 ms.
-* ORDER marks the second power-up for the post-processor. One run serves
-* both because the logic simulator starts once a run.
-VVDDA   vdda_s  0      pwl(0 0 50u 0 1.05m {vdd} 1.3m {vdd} 1.32m 0 1.4m 0 2.4m {vdd})
+* VDDA rises from 0 in 1 ms, VDDD between 1.05 and 1.07 ms
+VVDDA   vdda_s  0      pwl(0 0 1m {vdd})
 RVDDA   vdda_s  vdda   0.5
-VVDDD   vddd_s  0      pwl(0 0 20u {vddd} 1.3m {vddd} 1.32m 0 2.45m 0 2.47m {vddd})
+VVDDD   vddd_s  0      pwl(0 0 1.05m 0 1.07m {vddd})
 RVDDD   vddd_s  vddd   0.5
-VORDER  order   0      pwl(0 0 1.35m 0 1.3501m 1)
 
 * VBG and IREF follow VDDA at power-up
 BVBG    vbg_s   0      V = min(1.2, max(0, V(vdda_s) - 0.3))
@@ -37,14 +33,11 @@ BIREFR  vss_r   0      V = min(1.0, V(vdda_s))
 * ----------------------------------------------------------------------------
 * Logic inputs at VDDD level, 5 ns edges, EN high throughout
 * ----------------------------------------------------------------------------
-* The clock runs while VDDD is up. Each power-up has its own count of
-* pulses, because the edges of a clock left running through the second
-* VDDA ramp cost minutes of small time steps with nothing to clock.
-VCLKA   clk_a   0      pulse(0 1 1u 5n 5n {period/2-5n} {period} 520)
-VCLKB   clk_b   0      pulse(0 1 2.441m 5n 5n {period/2-5n} {period} 200)
-BCLK    clk_s   0      V = (V(clk_a) + V(clk_b)) * V(vddd_s) / {vddd}
+* The clock stands still until VDDD rises, as its source does.
+VCLKA   clk_a   0      pulse(0 1 1.041m 5n 5n {period/2-5n} {period})
+BCLK    clk_s   0      V = V(clk_a) * V(vddd_s)
 RCLK    clk_s   clk    1k
-VRSTR   rst_r   0      pwl(0 0 30u 0 30.005u 1 1.3m 1 1.30005m 0 2.48m 0 2.48005m 1)
+VRSTR   rst_r   0      pwl(0 0 1.08m 0 1.08005m 1)
 BRST    rst_n   0      V = V(rst_r) * V(vddd_s)
 BEN     en      0      V = V(vddd_s)
 VDIV0   div0    0      0
@@ -60,12 +53,11 @@ XDONE   done    0      cparasitic c=10f
 
 .control
 set num_threads=1
-
 set wr_singlescale
 set wr_vecnames
-save v(vsoft) v(clk) v(xdut.xchan.release) v(done) v(order)
-tran 100n 2.8m
+save v(vsoft) v(clk) v(xdut.xchan.release) v(done)
+tran 100n 1.4m 0 1u
 let release = v(xdut.xchan.release)
-wrdata startup.dat vsoft clk release done order
+wrdata startup.dat vsoft clk release done
 .endc
 .end

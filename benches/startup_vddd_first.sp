@@ -1,0 +1,64 @@
+Divra startup bench, whole IP powered up with VDDD first
+* ==========================================================================
+* startup_vddd_first.sp  power-up with EN high, VDDD before VDDA
+* ==========================================================================
+
+.lib cornerMOShv.lib mos_tt
+.lib cornerRES.lib res_typ
+.lib cornerCAP.lib cap_typ
+.include ../cells/divra.spice
+
+.model divra_sequencer d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/sequencer.vvp"]
+
+.param period = 2.5u
+.option method=gear reltol=1e-4 xtrtol=3
+
+* ----------------------------------------------------------------------------
+* Supplies
+* ----------------------------------------------------------------------------
+* VDDD is up at 20 us, VDDA rises from 0 between 50 us and 1.05 ms. DONE
+* comes at about 1.21 ms at ss_cold.
+VVDDA   vdda_s  0      pwl(0 0 50u 0 1.05m {vdd})
+RVDDA   vdda_s  vdda   0.5
+VVDDD   vddd_s  0      pwl(0 0 20u {vddd})
+RVDDD   vddd_s  vddd   0.5
+
+* VBG and IREF follow VDDA at power-up
+BVBG    vbg_s   0      V = min(1.2, max(0, V(vdda_s) - 0.3))
+RVBG    vbg_s   vbg    100
+VIREF   iref_m  iref   0
+BIREF   vdda    iref_m I = 3.2u * min(1, max(0, V(vdda_s) - 0.3) / 1.2)
+RIREF   iref_m  vss_r  10Meg
+BIREFR  vss_r   0      V = min(1.0, V(vdda_s))
+
+* ----------------------------------------------------------------------------
+* Logic inputs at VDDD level, 5 ns edges, EN high throughout
+* ----------------------------------------------------------------------------
+* The clock runs through the whole VDDA ramp.
+VCLKA   clk_a   0      pulse(0 1 1u 5n 5n {period/2-5n} {period})
+BCLK    clk_s   0      V = V(clk_a) * V(vddd_s)
+RCLK    clk_s   clk    1k
+VRSTR   rst_r   0      pwl(0 0 30u 0 30.005u 1)
+BRST    rst_n   0      V = V(rst_r) * V(vddd_s)
+BEN     en      0      V = V(vddd_s)
+VDIV0   div0    0      0
+VDIV1   div1    0      0
+
+* ----------------------------------------------------------------------------
+* Device under test and loads
+* ----------------------------------------------------------------------------
+XDUT    vdda vddd 0 vbg iref clk rst_n en div0 div1 vsoft pgood done divra
+XLOAD   vsoft   0      cap_cmim w=36.5u l=36.5u
+XPGOOD  pgood   0      cparasitic c=10f
+XDONE   done    0      cparasitic c=10f
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+save v(vsoft) v(clk) v(xdut.xchan.release) v(done)
+tran 100n 1.26m 0 1u
+let release = v(xdut.xchan.release)
+wrdata startup.dat vsoft clk release done
+.endc
+.end

@@ -1,0 +1,103 @@
+# ============================================================================
+# dip.py  dip bench figures from both supply dips
+# ============================================================================
+"""Figures of the dip bench, read from the run folders in $SIGNOFF_DIR.
+
+dip_done/dip.dat and dip_ramp/dip.dat each hold a whole-IP ramp in which
+VDDA dips once, in DONE and in the middle of the ramp. The dip lasts from
+VDDA's first fall below DIP_LEVEL to its return to within 5% of its level
+before the dip. rise_mv is the largest rise of VSOFT, within one clock
+period after the dip, above its value at the end of the dip.
+restart_clocks counts the clock edges from the RELEASE edge of the ramp
+that follows the dip to its DONE edge, 101 for a full ramp. final_mv is
+VSOFT 20 us after that DONE edge. Each is the worse of the two dips.
+
+    python3 -m measure.dip [FOLDER]
+"""
+import sys
+
+import numpy as np
+
+from measure.ramp import edge_before, midpoint
+from measure.waveform import (MeasureError, check_time, crossings, read_table, report,
+                              value_at)
+
+CASES = ["done", "ramp"]
+COLUMNS = ["time", "vsoft", "clk", "release", "done", "vdda"]
+DIP_LEVEL = 2.5
+RECOVERED = 0.95
+AFTER_DONE = 20e-6
+NOMINAL = 0.8
+FULL_RAMP = 101
+
+
+def dip_window(time, vdda):
+    """Start and end of the first dip of VDDA below DIP_LEVEL after power-up."""
+    up = np.nonzero(vdda > DIP_LEVEL)[0]
+    if len(up) == 0:
+        raise MeasureError("VDDA never rises above the dip level")
+    falls = crossings(time[up[0]:], vdda[up[0]:], DIP_LEVEL, rising=False)
+    if len(falls) == 0:
+        raise MeasureError("VDDA never dips")
+    level = value_at(time, vdda, falls[0] - 0.2e-6)
+    back = crossings(time, vdda, RECOVERED * level)
+    back = back[back > falls[0]]
+    if len(back) == 0:
+        raise MeasureError("VDDA never returns after the dip")
+    return falls[0], back[0]
+
+
+def one_dip(table):
+    time, vsoft = table["time"], table["vsoft"]
+    check_time(time)
+    start, end = dip_window(time, table["vdda"])
+    edges = crossings(time, table["clk"], midpoint(table["clk"], "CLK"))
+    if len(edges) < 2:
+        raise MeasureError("the clock never runs")
+    period = float(np.median(np.diff(edges)))
+    reference = value_at(time, vsoft, end)
+    window = (time > end) & (time <= end + period)
+    if not np.any(window) or time[-1] < end + period:
+        raise MeasureError("the run ends within a clock of the dip")
+    rise = max(0.0, float(np.max(vsoft[window])) - reference)
+
+    after = time > end
+    later = {name: table[name][after] for name in COLUMNS}
+    try:
+        release = edge_before(later["time"], edges[edges > end], later["release"], "RELEASE")
+        done = edge_before(later["time"], edges[edges > end], later["done"], "DONE")
+    except MeasureError as error:
+        raise MeasureError(f"after the dip: {error}") from None
+    return {
+        "rise": rise,
+        "clocks": done - release,
+        "final": value_at(time, vsoft, edges[edges > end][done] + AFTER_DONE),
+    }
+
+
+def measure(tables):
+    results = []
+    for case, table in zip(CASES, tables):
+        try:
+            results.append(one_dip(table))
+        except MeasureError as error:
+            raise MeasureError(f"dip_{case}: {error}") from None
+    return {
+        "rise_mv": max(result["rise"] for result in results) * 1e3,
+        "restart_clocks": float(max((result["clocks"] for result in results),
+                                    key=lambda clocks: abs(clocks - FULL_RAMP))),
+        "final_mv": max((result["final"] for result in results),
+                        key=lambda value: abs(value - NOMINAL)) * 1e3,
+    }
+
+
+def read_cases(folder):
+    return [read_table(folder / f"dip_{case}" / "dip.dat", COLUMNS) for case in CASES]
+
+
+def main(argv):
+    return report("dip", argv, "", lambda folder: measure(read_cases(folder)))
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))

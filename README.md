@@ -9,16 +9,18 @@ It uses the clocked current-sink technique of *A novel embedded soft-start circu
 The channel is hand-written SPICE on sg13_hv MOS, rppd and cap_cmim. The sequencer is SystemVerilog on the 1.2 V supply, and ten level shifters bring its outputs to VDDA.
 
 ```
- VBG --[divider]--VREF--[vref_buffer]--VREFB--[RS]--+-- VSOFT --> 2 pF load
+ VBG --[divider]--VREF--[vref_buffer]--VREFB--[RS]--+-- VSOFT --> 2 pF load, CF
             |                ^ FB = VREFB            |
-            +--VPG, VPGL--[pgood_comp]--> PGOOD      +-- [dac_switch] <-- B0..B6
-                                                            |  D0..D6
- IREF --[bias]-- IDAC/NREF, VBN helper, VBC ------------> [dac_core units]
+            +--VPG, VPGL--[pgood_comp]--> PGOOD      +-- [dac_switch] <-- B0..B6, B0_N..B6_N
+                                                            |  D0..D6       DUMP follows VSOFT
+ IREF --[bias]-- IDAC/NREF, VBN helper, VBC, VBP -------> [dac_core units]
             +--- IBUF, ICMP --> vref_buffer, pgood_comp
  CLK, RST_N, EN, DIV --[sequencer]-- CODE, SINK_EN, RUN, RELEASE --[level_shifter x10]--> VDDA controls
         ^ SGOOD_D                  +--> DONE                            ^ HOLD
  [supply_good] -- HOLD (VDDA), SGOOD_D (VDDD) --------------------------+
 ```
+
+A bit that is off is steered to a node DUMP rather than switched off, so every unit keeps its current through the ramp. A follower holds DUMP at VSOFT, so a cascode drain sits at the same voltage whichever way its bit is steered, and each steering pair is driven by both outputs of its level shifter, so the bits of a carry change over at the same instants. A 12 pF cap_cmim (CF) at VSOFT makes a 0.15 us pole with RS. The sequencer is reset while SGOOD_D is low, and SGOOD_D is low whenever HOLD holds the level shifters, so any loss of supply-good clamps VSOFT and restarts a full ramp.
 
 The cells are listed below, one file each in cells/.
 
@@ -26,18 +28,20 @@ The cells are listed below, one file each in cells/.
 |---|---|
 | divider | 60 equal rppd units from VBG, VREF at 40/60, VPG at 32/60, VPGL at 31/60, cap_cmim filter |
 | vref_buffer | PMOS-input folded cascode, PMOS output stage, compensation returned through the NMOS cascode |
-| bias | cascoded NMOS reference from IREF, IBUF and ICMP copies, IDAC, VBN helper follower, VBC replica |
-| dac_core | 127 unit sinks and 4 reference units of 10u/10u, each its own instance, dummies, RS |
-| dac_switch | one cascode per bit, steering pairs to VSOFT or VDDA, VSOFT clamp |
+| bias | cascoded NMOS reference from IREF, IBUF and ICMP copies, IDAC, VBN helper follower, VBC replica, PMOS mirror line VBP |
+| dac_core | 127 unit sinks and 4 reference units of 10u/10u, each its own instance, 64 dummies, RS, drawn by layout/dac_core.py |
+| dac_switch | one cascode per bit, steering pairs to VSOFT or DUMP, DUMP follower, VSOFT clamp and filter |
 | level_shifter | cross-coupled latch from VDDD to VDDA, forced to 0 by HOLD |
 | pgood_comp | PMOS-input comparator whose reference moves from VPG to VPGL once PGOOD is high |
-| supply_good | holds every level shifter at 0 until VDDA and VDDD are both up |
-| divra_channel | the channel with its level shifters and estimated wire loads |
+| supply_good | holds every level shifter at 0 until VDDA and VDDD are both up, SGOOD_D low while HOLD is high |
+| divra_channel | the channel with its level shifters and the estimated wire loads of the nets outside the core |
 | divra | the channel and the sequencer (rtl/sequencer.sv) in ngspice's d_cosim |
 
 ## 2. Results
 
-Every figure below comes from the schematic (no block is drawn yet) and was made by `signoff run signoff/divra.toml` in CI, at the three corners of the specification: tt (3.3 V, 27 C), ss_cold (3.0 V, -40 C, wcs passives) and ff_hot (3.6 V, 125 C, bcs passives). Rows marked with 20 seeds are the worst over 20 fixed-seed mismatch runs at each corner. The worst value and the corner where it fell are given. RUN_NAME
+Every figure below comes from the schematic (no block is drawn yet) and was made by `signoff run signoff/divra.toml` in CI, at the three corners of the specification: tt (3.3 V, 27 C), ss_cold (3.0 V, -40 C, wcs passives) and ff_hot (3.6 V, 125 C, bcs passives). Rows marked with 20 seeds are the worst over 20 fixed-seed mismatch runs at each corner. The worst value and the corner where it fell are given. The run is the CI run of commit 0463edd (`.ci/run`, which calls `make test`) on 8 cores. VSOFT of the typical ramp from that run is shown below.
+
+![VSOFT against time, ramp bench at tt](doc/ramp_tt.png)
 
 | Row | Bench | Limit | Worst | At | Status |
 |---|---|---|---|---|---|
@@ -64,9 +68,15 @@ Every figure below comes from the schematic (no block is drawn yet) and was made
 
 The two stretch rows (monotonic ramps in the model's Monte Carlo seeds, and integrated VSOFT noise) gate nothing and wait for the model and noise benches. Everything still open is listed, with its reason, in signoff/pending, which CI prints.
 
-## 3. Running it
+## 3. Layout of the DAC core
 
-Divra needs ngspice 45 with d_cosim and Icarus Verilog's libvvp, Icarus Verilog, Python 3 with the packages in requirements.txt, the IHP SG13G2 kit under $PDK_ROOT, and the `signoff` command, which judges every figure against the locked limits. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list in signoff/pending.
+The DAC core (units, reference units, dummies and RS) is drawn by one KLayout script, layout/dac_core.py, from the kit's PCells, and `make layout` writes build/layout/dac_core.gds. The 13 by 11 matched array has bit 0 at its centre, the four reference units around it, and each other bit in pairs of sites mirrored through the centre, so that every bit's centroid is the array's centre. Twelve spare sites and a ring of 52 units are dummies, a tap row runs under every row of units, and RS is four rppd segments with an end dummy on each side. The core measures 195.5 um by 193.8 um. signoff/dac_core.toml holds it to the kit's DRC deck and to LVS against cells/dac_core.spice, and simulates its extraction (capacitance only), and every bench of signoff/divra.toml that holds the core simulates that extraction too. The picture below is made from the GDS by `make layout-png` (layout/dac_core_png.py).
+
+![The drawn DAC core](doc/dac_core_layout.png)
+
+## 4. Running it
+
+Divra needs ngspice 45 with d_cosim and Icarus Verilog's libvvp, Icarus Verilog, KLayout, Magic and Netgen, Python 3 (the Makefile makes build/venv with the packages in requirements.txt), the IHP SG13G2 kit under $PDK_ROOT, and the `signoff` command, which judges every figure against the locked limits. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list in signoff/pending.
 
 The main job runs the typical ramp of the whole IP and writes a plot of VSOFT against time to build/ramp_tt.png:
 
@@ -74,20 +84,26 @@ The main job runs the typical ramp of the whole IP and writes a plot of VSOFT ag
 make ramp
 ```
 
-The tests are the unit tests of the post-processors, then `signoff run` on every configuration in signoff/, which is what CI runs (.ci/run, which also installs the Python packages):
+The tests are the unit tests of the post-processors, then `signoff run` on every configuration in signoff/, side by side, which is what CI runs (.ci/run):
 
 ```
 make test
 ```
 
-## 4. Layout of the repository
+`make crossings` runs each block bench once at the corner crossings of design notes section 31, outside the sign-off.
+
+## 5. Layout of the repository
+
+The sources are arranged as follows.
 
 | Path | Contents |
 |---|---|
 | cells/ | SPICE cells and the two top levels |
 | rtl/ | sequencer |
-| benches/ | ngspice benches of the sign-off, and block benches in benches/blocks/ |
+| layout/ | KLayout script of the DAC core and its picture |
+| benches/ | ngspice benches of the sign-off, the side-by-side runner of the startup and dip benches (parallel.py), and block benches in benches/blocks/ |
 | measure/ | post-processors of the benches, with their tests in tests/ |
 | sizing/ | gm/ID table deck and script (`make gmid` writes build/gmid/) |
-| signoff/ | sign-off configuration, the locked limits and the pending list |
-| doc/ | design review findings and design notes |
+| signoff/ | sign-off configurations, the locked limits and the pending list |
+| tests/ | unit tests, their inputs in tests/cases/, and the planted faults in tests/faults/ |
+| doc/ | design review findings, design notes and the README's pictures |

@@ -1,6 +1,6 @@
 # Divra design notes
 
-Each design failure met while the channel was built is kept here with its cause and fix, in the order met.
+Each design failure met while the channel was built is kept here with its cause and fix, in the order met. Its figures come from the schematic, except where a note names the extracted core.
 
 ## 1. Sequencer missed its reset in co-simulation
 
@@ -92,12 +92,71 @@ The ramp and psrr benches found no operating point at ss_cold: gmin stepping, so
 
 ## 23. Startup run stopped with the XSPICE truncation tolerance raised
 
-With xtrtol raised to 7 the startup run at tt stopped with a too-small time step while VDDD rose in the second power-up. The startup bench keeps the tolerance that XSPICE sets. The ramp bench keeps the raised one, which gives the same figures as the default within 0.1 mV and runs in a third of the time.
+With xtrtol raised to 7 the startup run at tt stopped with a too-small time step while VDDD rose in the second power-up, so the startup bench kept the tolerance that XSPICE sets. The ramp bench later met the same stop at 7.95 us of its own power-up, and every whole-IP deck now sets 3 (note 28).
 
-## 24. VSOFT spikes at the major carries (open)
+## 24. VSOFT spikes at the major carries
 
-The whole-IP ramps show VSOFT spikes of 104 mV at 64 to 63, 44 mV at 96 to 95 and 39 mV at 32 to 31 (ramp bench at tt), gone well within 1 us, so the settling row passes. While a bit is steered to VDDA its cascode drain sits near VDDA less a VGS, about 2.2 V, and when the bit is steered back to VSOFT that node's charge is dumped into VSOFT. At 64 to 63 the six lower bits do this at once. Drivers that make before they break were tried and were worse (930 mV), because both switches on connect VSOFT to VDDA through the pair. The fix to come is to hold the VDDA-side switch gates at a bias near VSOFT plus a VGS, so that the cascode drains swing little, and the spike stays on the pending list until then.
+The whole-IP ramps showed VSOFT spikes of 104 mV at 64 to 63, 44 mV at 96 to 95 and 39 mV at 32 to 31, and about 150 mV at START while the clamp was on (ramp bench at tt), each gone well within 1 us. While a bit was steered to VDDA its cascode drain sat near VDDA less a VGS, about 2.2 V, and steering the bit back dumped that node's charge into VSOFT. Drivers that make before they break were tried and were worse (930 mV), because both switches on connect VSOFT to VDDA through the pair.
+
+The steered current now goes to a node DUMP, which a follower holds at VSOFT, so a cascode drain sits at the same voltage whichever way its bit is steered. With DUMP ideal the DAC block bench still showed 34 mV at 64 to 63, from the channel charge of the 16 um switches of bit 6 and of bits 0 to 5 coming and going at different points of their gate edges. Switches a quarter as wide left 14 mV, and a 12 pF cap_cmim at VSOFT, a 0.15 us pole with RS, brought it to 2 mV. In the whole IP the carry then showed 7.7 mV, because a level shifter's rising outputs come about 2 ns before its falling ones, and the local inverters turned each VSOFT-side switch on 2 ns before the off-going one turned off. Each pair is now driven by both outputs of its level shifter, so bits turning on and off move their current at the same two instants, and the carry fell to 0.5 mV at tt. A clamp four times wider keeps VSOFT within 8 mV of ground at START, where the buffer and the DAC race.
 
 ## 25. Startup bench too slow for CI
 
-The startup bench at ss_cold did not finish in 20 minutes in CI, while every other run of the CI was done after 16. Its two power-ups share one run, because the logic simulator starts once a run, and most of its time goes to the 400 kHz clock running through the slow VDDA ramp, about 48 time points a clock period at every source corner, and to the two ramps with the truncation tolerance that XSPICE sets. Three attempts were made: raising that tolerance to 7 (three times faster, but runs stopped on a too-small time step at the SGOOD_D event during power-up), relaxing reltol to 1e-3 (17% faster at tt, dropped), and giving each power-up its own count of clock pulses with the power-down brought forward from 1.45 to 1.3 ms (kept). The bench is allowed 40 minutes. Running the two supply orders as two parallel runs of one command bench would halve its time.
+The startup bench at ss_cold did not finish in 20 minutes in CI, while every other run of the CI was done after 16. Its two power-ups shared one run, because the logic simulator starts once a run, and most of its time went to the 400 kHz clock running through the slow VDDA ramp, about 48 time points a clock period at every source corner, and to the two ramps with the truncation tolerance that XSPICE sets. Raising that tolerance to 7 made runs stop on a too-small time step at the SGOOD_D event during power-up, relaxing reltol to 1e-3 was 17% faster at tt and was dropped, and giving each power-up its own count of clock pulses helped a little. The two supply orders now run side by side, each in its own deck, from one command bench (benches/parallel.py), which halves the bench's time. A largest step of 1 us, where nothing moves during the VDDA ramps, took a quarter of the time points out and 8% of the time.
+
+## 26. Overshoot at RELEASE
+
+At ff_hot the RELEASE edge overshot by 7.2 mV in the whole IP, and by up to 8.27 mV over four mismatch seeds, against the glitch row's 8 mV. The clamp opened in a few ns, VSOFT rose through the code-100 units in triode faster than the VBN helper and the buffer could follow, and VBN undershot on its way back. The clamp's gate now falls through a weak NMOS into a MOS capacitor, so VSOFT rises over about 0.3 us. The DAC block bench at ff_hot went from 5.5 to 4.0 mV, and the step still settles to 0.03 mV in 1 us at ss_cold. The whole-IP ramp at ff_hot on the extracted core then gave 5.9 mV, and 5.5 to 6.2 mV over four mismatch seeds (`signoff sim signoff/divra.toml ramp --corner ff_hot --samples 4`).
+
+## 27. Sequencer left in its state by a supply dip
+
+A 1.5 us dip of VDDA to 2.0 V between two clock edges raised HOLD and clamped VSOFT, but SGOOD_D was low for less than a clock, and the sequencer saw it only through its synchroniser, so it stayed in DONE. When HOLD fell, VSOFT jumped from 0 to 0.8 V within 0.9 us, and mid-ramp to about 0.9 V. SGOOD_D low now resets the sequencer at once, its release synchronised by the same two flops. A dip to 2.407 V still failed at tt, since it took GOOD only into the band between the VDDA and VDDD buffers' thresholds, which raised HOLD but not SGOOD_D. SGOOD_D is now NOR(GOODB, HOLD) on VDDD, so it falls whenever HOLD holds the level shifters.
+
+## 28. XSPICE truncation tolerance of the whole-IP benches
+
+With an XSPICE model in the circuit ngspice sets the truncation tolerance to 1, seven times tighter than every other bench runs. Raised to 7 the ramp bench stopped at 7.95 us of its power-up on a too-small time step. At 3 it ran 19% faster at tt with the same figures within 0.03 mV, so the ramp, startup and dip decks set xtrtol=3. KLU as the solver gained 4% and was not kept.
+
+## 29. Steps bench read with the VSOFT filter
+
+With 14 pF at VSOFT the steps bench read compliance at 799.9 mV. The compliance sweep ramps VSOFT down at 0.16 V/us, so the filter draws 2.2 uA, and the reference current at 0.8 V mixed samples from before the ramp with samples on it. The forcing ramps now start at 0.85 V, so at 0.8 V both sweeps carry the same charging current and their difference takes it out. The 0.5 us each code was held also left up to 0.69 mV unsettled at ss_cold, so each code is now held 1.2 us, seven time constants there.
+
+## 30. PGOOD counted during power-up
+
+The first ramp runs with mismatch at ff_hot counted two rising edges of PGOOD in two seeds out of four. The extra edge came 1.2 us into the 10 us supply ramp, where PGOOD wandered to 0.25 V while half of VDDA was 0.2 V. The post-processor now counts PGOOD's edges once VDDA is within 10% of its final level.
+
+## 31. Crossings
+
+Each block's shortest bench was run once at the four crossings below, outside CI, by `make crossings` (benches/blocks/crossings.py) on the cells of this revision, with the DAC core as its schematic. The table gives every figure that a limit of the specification or the architecture judges.
+
+| Crossing | MOS | VDDA | VDDD | Temperature | Passives |
+|---|---|---|---|---|---|
+| ss_hot_low | ss | 3.0 V | 1.08 V | 125 C | typical |
+| ff_hot_low | ff | 3.0 V | 1.08 V | 125 C | typical |
+| ss_cold_bcs | ss | 3.0 V | 1.08 V | -40 C | bcs |
+| ff_cold_wcs | ff | 3.6 V | 1.32 V | -40 C | wcs |
+
+The figures are listed below, with the limit each is held to.
+
+| Bench | Figure | ss_hot_low | ff_hot_low | ss_cold_bcs | ff_cold_wcs | Limit | Status |
+|---|---|---|---|---|---|---|---|
+| bias_startup | ibuf_ua | 3.204 | 3.217 | 3.199 | 3.215 | bias starts, 3.2 uA | met |
+| bias_startup | icmp_ua | 1.602 | 1.608 | 1.599 | 1.607 | bias starts, 1.6 uA | met |
+| dac_dynamic | helper_pm_deg | 75.5 | 73.5 | 68.5 | 61.8 | at least 50 | met |
+| dac_dynamic | settle_error_mv | 0.246 | 0.168 | 0.029 | 0.029 | at most 1 | met |
+| dac_dynamic | sink_settle_us | 1.77 | 1.63 | 1.75 | 1.80 | START, 2.5 us | met |
+| dac_static | first_mv | 130.2 | 124.1 | 132.4 | 87.3 | at most 300 | met |
+| dac_static | step_min_mv | 8.13 | 8.21 | 7.00 | 8.65 | at least 4 | met |
+| dac_static | step_max_mv | 8.20 | 8.25 | 7.09 | 8.71 | at most 12 | met |
+| dac_static | final_mv | 800.0 | 800.0 | 800.0 | 800.0 | 790 to 810 | met |
+| dac_static | compliance_mv | 258.0 | 247.0 | 184.7 | 174.9 | at most 400 | met |
+| level_shifter | hold_ok | 1 | 1 | 1 | 1 | output held at 0 | met |
+| pgood_comp | rise_mv | 641.2 | 641.2 | 641.2 | 641.2 | 628 to 652 | met |
+| pgood_comp | transitions | 2.04 | 2.04 | 2.04 | 2.05 | no chatter | met |
+| supply_good | vth_rise_v | 2.693 | 2.322 | 2.752 | 2.291 | 2.4 to 2.9 | missed at ff |
+| supply_good | hyst_mv | 133 | 120 | 100 | 86 | at least 50 | met |
+| vref_buffer_ac | pm0_deg, pm80_deg | 75.6, 81.4 | 74.6, 80.6 | 69.9, 76.1 | 74.6, 79.4 | at least 50 | met |
+| vref_buffer_ac | gbw_mhz | 8.43 | 8.55 | 14.41 | 12.62 | at least 5 | met |
+| vref_buffer_ac | psrr_db | 64.9 | 64.6 | 68.9 | 69.1 | at least 20 | met |
+| vref_buffer_tran | settle_error_mv | 0.001 | 0.001 | 0.000 | 0.000 | at most 1 | met |
+
+The supply_good release threshold misses the architecture's 2.4 V at both ff crossings. The fast MOS corner alone lowers it by 170 mV from 2.517 V at tt (92 mV in the PMOS diode and 79 mV in the sense NMOS), and wcs resistors take 71 mV more, while ss with bcs resistors raises it to 2.75 V. A detector that stacks two MOS thresholds spreads 0.51 V over the kit's corners, more than the 0.5 V window, so no recentring holds both ends. It is listed in signoff/pending. The whole IP was not run at these crossings, so a ramp that starts with VDDA at 2.3 V is judged only by the headroom budget (the buffer needs 1.91 V at ss_cold). A dip to 2.0 V still trips HOLD, whose falling threshold is 2.20 V at worst.
