@@ -89,9 +89,18 @@ XFCC  G      VSS               cap_cmim w=18u  l=18u
 * follower near weak inversion at 21.6 uA
 XFN   VDDA   G       DUMP VSS  sg13_hv_nmos w=40u  l=0.5u ng=4
 
-* off: G and DUMP low, so no cascode drain waits high for the next START
+* off: G and DUMP low, so no cascode drain waits high for the next START.
+* Every other node of the follower is pulled to a rail too, because left
+* floating between off devices they made the operating point fail gmin and
+* source stepping at ss_cold.
 XFG   G      SINK_N  VSS  VSS  sg13_hv_nmos w=0.5u l=0.5u
 XFD   DUMP   SINK_N  VSS  VSS  sg13_hv_nmos w=2u   l=0.5u
+XFAO  FA     SINK_N  VSS  VSS  sg13_hv_nmos w=0.5u l=0.5u
+XFBO  FB     SINK_N  VSS  VSS  sg13_hv_nmos w=0.5u l=0.5u
+XFTO  TAIL   SINK_N  VSS  VSS  sg13_hv_nmos w=0.5u l=0.5u
+XFCO  FC     SINK_EN VDDA VDDA sg13_hv_pmos w=1u   l=0.5u
+XFTO1 FT     SINK_EN VDDA VDDA sg13_hv_pmos w=1u   l=0.5u
+XFTO2 FTC    SINK_EN VDDA VDDA sg13_hv_pmos w=1u   l=0.5u
 
 * --------------------------------------------------------------------------
 * VSOFT clamp and filter
