@@ -39,34 +39,42 @@ The cells are listed below, one file each in cells/.
 
 ## 2. Results
 
-Every figure below comes from the schematic (no block is drawn yet) and was made by `signoff run signoff/divra.toml` in CI, at the three corners of the specification: tt (3.3 V, 27 C), ss_cold (3.0 V, -40 C, wcs passives) and ff_hot (3.6 V, 125 C, bcs passives). Rows marked with 20 seeds are the worst over 20 fixed-seed mismatch runs at each corner. The worst value and the corner where it fell are given. The run is the CI run of commit 0463edd (`.ci/run`, which calls `make test`) on 8 cores. VSOFT of the typical ramp from that run is shown below.
+Every figure below was made by the CI run of commit 5428dee: `.ci/run`, which calls `make test`, on a clean clone with an empty HOME, on 8 cores, in 1413 s. `signoff run signoff/divra.toml` judges the channel at the three corners of the specification: tt (3.3 V, 27 C), ss_cold (3.0 V, -40 C, wcs passives) and ff_hot (3.6 V, 125 C, bcs passives). Rows marked with 20 seeds are the worst over 20 fixed-seed mismatch runs at each corner, and the others are the worst over the three corners. The worst value and the corner where it fell are given. Every bench that holds the DAC core simulates its extracted layout (capacitance only) and every other block as its schematic, while the pgood bench holds no core. The last row comes from signoff/dac_core.toml, whose run also passed DRC with zero errors and LVS, and caught both planted faults (a unit's drain moved to the next bit line, caught by LVS, and bit 3's steering gates swapped, caught by that row). VSOFT of the typical ramp from that run is shown below, plotted by measure/plot.py from the ramp bench at tt.
 
 ![VSOFT against time, ramp bench at tt](doc/ramp_tt.png)
 
-| Row | Bench | Limit | Worst | At | Status |
-|---|---|---|---|---|---|
-| Whole ramp, 100 steps of one clock | ramp | 247.5 to 252.5 us, tt | 250.03 us | tt | met |
-| VSOFT at the end of the whole ramp | ramp | 790 to 810 mV | 799.72 mV | ff_hot | met |
-| Step error 1 us after each edge | ramp | at most 1 mV | 0.061 mV | ff_hot | met |
-| Overshoot at the end of the ramp | ramp | at most 2 mV | 0.092 mV | ss_cold | met |
-| Quiescent current after the ramp | ramp | at most 80 uA, tt | 42.2 uA | tt | met |
-| Final VSOFT, 20 seeds | steps | 790 to 810 mV | 797.49 mV | ff_hot | met |
-| Smallest step above 0.4 V, 20 seeds | steps | at least 4 mV | 6.62 mV | ff_hot | met |
-| Largest step above 0.4 V, 20 seeds | steps | at most 12 mV | 9.98 mV | ss_cold | met |
-| VSOFT at the first code, 20 seeds | steps | at most 300 mV | 137.6 mV | ff_hot | met |
-| DAC compliance (own row) | steps | at most 400 mV | 270.4 mV | ff_hot | met |
-| Rising PGOOD trip, 20 seeds | pgood | 628 to 652 mV | 642.72 mV | tt | met |
-| Rejection of 400 kHz VDDA ripple | psrr | at least 20 dB | 63.1 dB | ff_hot | met |
-| Buffer phase margin, CODE 0 and 100 | stability | at least 50 deg | 71.5 deg | ff_hot | met |
-| Buffer unity-gain frequency (own row) | stability | at least 5 MHz | 9.08 MHz | ff_hot | met |
-| VBN helper phase margin (own row) | stability | at least 50 deg | 65.7 deg | ss_cold | met |
-| VSOFT at the first code after power-up | startup | at most 300 mV | STARTUP_FIRST | | STARTUP_STATUS |
-| VSOFT after the ramp, after power-up | startup | 790 to 810 mV | STARTUP_FINAL | | STARTUP_STATUS |
-| Model against transistors | model | at most 2 mV | | | pending, not built |
-| Sequencer testbench and reset test | logic | no failure, no unknown | | | pending, not built |
-| Sequencer flow, violations and slack | flow | none, no negative slack | | | pending, not built |
+| Row | Bench | Limit | Worst | At | Simulated | Status |
+|---|---|---|---|---|---|---|
+| Whole ramp, 100 steps of one clock | ramp | 247.5 to 252.5 us, tt | 250.1 us | tt | extracted core | met |
+| VSOFT at the end of the whole ramp | ramp | 790 to 810 mV | 799.7 mV | ff_hot | extracted core | met |
+| Step error 1 us after each edge, RELEASE to DONE | ramp | at most 1 mV | 0.1543 mV | ff_hot | extracted core | met |
+| Overshoot at the end of the ramp | ramp | at most 2 mV | 0.3514 mV | ff_hot | extracted core | met |
+| Quiescent current after the ramp | ramp | at most 80 uA, tt | 42.18 uA | tt | extracted core | met |
+| Glitch within 1 us of each edge, START to DONE (own row) | ramp | at most 8 mV | 5.882 mV | ff_hot | extracted core | met |
+| Undershoot after the last step (own row) | ramp | at most 2 mV | 0.519 mV | ff_hot | extracted core | met |
+| Rising edges of PGOOD in one ramp (own row) | ramp | exactly 1 | 1 | tt | extracted core | met |
+| VSOFT at PGOOD's rise in the ramp (own row) | ramp | 628 to 652 mV | 646.2 mV | tt | extracted core | met |
+| Final VSOFT, 20 seeds | steps | 790 to 810 mV | 797.5 mV | ff_hot | extracted core | met |
+| Smallest step above 0.4 V, 20 seeds | steps | at least 4 mV | 6.705 mV | ff_hot | extracted core | met |
+| Largest step above 0.4 V, 20 seeds | steps | at most 12 mV | 9.793 mV | ss_cold | extracted core | met |
+| VSOFT at the first code, 20 seeds | steps | at most 300 mV | 145.2 mV | ff_hot | extracted core | met |
+| DAC compliance (own row) | steps | at most 400 mV | 261.3 mV | ff_hot | extracted core | met |
+| Rising PGOOD trip, 20 seeds | pgood | 628 to 652 mV | 642.7 mV | tt | schematic | met |
+| Rejection of 400 kHz VDDA ripple | psrr | at least 20 dB | 63.21 dB | ff_hot | extracted core | met |
+| Buffer phase margin, CODE 0 and 100 | stability | at least 50 deg | 73.25 deg | ff_hot | extracted core | met |
+| Buffer unity-gain frequency (own row) | stability | at least 5 MHz | 8.625 MHz | ff_hot | extracted core | met |
+| VBN helper phase margin (own row) | stability | at least 50 deg | 66.82 deg | ss_cold | extracted core | met |
+| VSOFT at the first code after power-up | startup | at most 300 mV | 147.6 mV | ff_hot | extracted core | met |
+| VSOFT after the ramp, after power-up | startup | 790 to 810 mV | 799.7 mV | ff_hot | extracted core | met |
+| Rise of VSOFT within a clock of a VDDA dip (own row) | dip | at most 12 mV | 0 mV | tt | extracted core | met |
+| Clocks of the ramp after a dip, RELEASE to DONE (own row) | dip | exactly 101 | 101 | tt | extracted core | met |
+| VSOFT after the ramp that follows a dip (own row) | dip | 790 to 810 mV | 799.7 mV | ff_hot | extracted core | met |
+| Largest step, drawn core's own configuration | steps | at most 12 mV | 8.636 mV | ss_cold | extracted core | met |
+| Model against transistors | model | at most 2 mV | | | | pending, not built |
+| Sequencer testbench and reset test | logic | no failure, no unknown | | | | pending, not built |
+| Sequencer flow, violations and slack | flow | none, no negative slack | | | | pending, not built |
 
-The two stretch rows (monotonic ramps in the model's Monte Carlo seeds, and integrated VSOFT noise) gate nothing and wait for the model and noise benches. Everything still open is listed, with its reason, in signoff/pending, which CI prints.
+The two stretch rows (monotonic ramps in the model's Monte Carlo seeds, and integrated VSOFT noise) gate nothing and wait for the model and noise benches. `signoff run signoff/divra.toml` therefore ends in SIGNOFF OPEN, and signoff/dac_core.toml in SIGNOFF PASS. Everything still open is listed, with its reason, in signoff/pending, which CI prints.
 
 ## 3. Layout of the DAC core
 
@@ -90,7 +98,7 @@ The tests are the unit tests of the post-processors, then `signoff run` on every
 make test
 ```
 
-`make crossings` runs each block bench once at the corner crossings of design notes section 31, outside the sign-off.
+`make crossings` runs each block bench once at the corner crossings of design notes section 32, outside the sign-off.
 
 ## 5. Layout of the repository
 

@@ -102,7 +102,7 @@ The steered current now goes to a node DUMP, which a follower holds at VSOFT, so
 
 ## 25. Startup bench too slow for CI
 
-The startup bench at ss_cold did not finish in 20 minutes in CI, while every other run of the CI was done after 16. Its two power-ups shared one run, because the logic simulator starts once a run, and most of its time went to the 400 kHz clock running through the slow VDDA ramp, about 48 time points a clock period at every source corner, and to the two ramps with the truncation tolerance that XSPICE sets. Raising that tolerance to 7 made runs stop on a too-small time step at the SGOOD_D event during power-up, relaxing reltol to 1e-3 was 17% faster at tt and was dropped, and giving each power-up its own count of clock pulses helped a little. The two supply orders now run side by side, each in its own deck, from one command bench (benches/parallel.py), which halves the bench's time. A largest step of 1 us, where nothing moves during the VDDA ramps, took a quarter of the time points out and 8% of the time.
+The startup bench at ss_cold did not finish in 20 minutes in CI, while every other run of the CI was done after 16. Its two power-ups shared one run, because the logic simulator starts once a run, and most of its time went to the 400 kHz clock running through the slow VDDA ramp, about 48 time points a clock period at every source corner, and to the two ramps with the truncation tolerance that XSPICE sets. Raising that tolerance to 7 made runs stop on a too-small time step at the SGOOD_D event during power-up, relaxing reltol to 1e-3 was 17% faster at tt and was dropped, and giving each power-up its own count of clock pulses helped a little. The two supply orders now run side by side, each in its own deck, from one command bench (benches/parallel.py), which halves the bench's time. A largest step of 1 us, where nothing moves during the VDDA ramps, took a quarter of the time points out and 8% of the time. The CI run of commit 5428dee on 8 cores took 1413 s, and its longest run was the startup bench at ss_cold, 1042 s for its two power-ups side by side. Its runs added up to 210 minutes of process time under that load, so a 2-core machine should need about 105 minutes, which was not run.
 
 ## 26. Overshoot at RELEASE
 
@@ -124,7 +124,11 @@ With 14 pF at VSOFT the steps bench read compliance at 799.9 mV. The compliance 
 
 The first ramp runs with mismatch at ff_hot counted two rising edges of PGOOD in two seeds out of four. The extra edge came 1.2 us into the 10 us supply ramp, where PGOOD wandered to 0.25 V while half of VDDA was 0.2 V. The post-processor now counts PGOOD's edges once VDDA is within 10% of its final level.
 
-## 31. Crossings
+## 31. Operating point of the steps bench
+
+In 11 of the 20 seeds at ss_cold and 2 at tt, the steps bench's operating point converges only through ngspice's transient fallback (CI run of commit 5428dee), and signoff notes it. The previous revision gave the same in 8 of 12 seeds at ss_cold, so it was not brought in by the DUMP follower, although the follower's floating nodes made even the nominal ss_cold run fall back until they were pulled to a rail. The bench starts with RUN and SINK_EN low and reads nothing before 4 us, after every block has been enabled, so an unsettled start does not reach its figures. The node that fails in those seeds was not found.
+
+## 32. Crossings
 
 Each block's shortest bench was run once at the four crossings below, outside CI, by `make crossings` (benches/blocks/crossings.py) on the cells of this revision, with the DAC core as its schematic. The table gives every figure that a limit of the specification or the architecture judges.
 
