@@ -83,7 +83,8 @@ XF6   G      FB      VSS  VSS  sg13_hv_nmos w=2u   l=4u
 XF7   FC     FC      VDDA VDDA sg13_hv_pmos w=4u   l=4u
 XF8   G      FC      VDDA VDDA sg13_hv_pmos w=4u   l=4u
 
-* dominant pole at G, about 8 MHz of unity gain
+* dominant pole at G, the loop crossing over at 2 to 2.5 MHz with 72 to
+* 76 degrees of margin
 XFCC  G      VSS               cap_cmim w=18u  l=18u
 
 * follower near weak inversion at 21.6 uA
