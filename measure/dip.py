@@ -19,8 +19,8 @@ import sys
 import numpy as np
 
 from measure.ramp import edge_before, midpoint
-from measure.waveform import (MeasureError, check_time, crossings, read_table, report,
-                              value_at)
+from measure.waveform import (MeasureError, check_time, crossings, each_run, report,
+                              run_tables, value_at)
 
 CASES = ["done", "ramp"]
 COLUMNS = ["time", "vsoft", "clk", "release", "done", "vdda"]
@@ -76,12 +76,7 @@ def one_dip(table):
 
 
 def measure(tables):
-    results = []
-    for case, table in zip(CASES, tables):
-        try:
-            results.append(one_dip(table))
-        except MeasureError as error:
-            raise MeasureError(f"dip_{case}: {error}") from None
+    results = each_run([f"dip_{case}" for case in CASES], tables, one_dip)
     return {
         "rise_mv": max(result["rise"] for result in results) * 1e3,
         "restart_clocks": float(max((result["clocks"] for result in results),
@@ -91,12 +86,10 @@ def measure(tables):
     }
 
 
-def read_cases(folder):
-    return [read_table(folder / f"dip_{case}" / "dip.dat", COLUMNS) for case in CASES]
-
-
 def main(argv):
-    return report("dip", argv, "", lambda folder: measure(read_cases(folder)))
+    runs = [f"dip_{case}" for case in CASES]
+    return report("dip", argv, "",
+                  lambda folder: measure(run_tables(folder, runs, "dip.dat", COLUMNS)))
 
 
 if __name__ == "__main__":

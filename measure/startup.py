@@ -15,8 +15,8 @@ import sys
 
 
 from measure.ramp import BEFORE_EDGE, midpoint, release_edge
-from measure.waveform import (MeasureError, check_time, crossings, read_table, report,
-                              value_at)
+from measure.waveform import (MeasureError, check_time, crossings, each_run, report,
+                              run_tables, value_at)
 
 ORDERS = ["vddd_first", "vdda_first"]
 COLUMNS = ["time", "vsoft", "clk", "release", "done"]
@@ -40,23 +40,16 @@ def one_order(table):
 
 
 def measure(tables):
-    results = []
-    for order, table in zip(ORDERS, tables):
-        try:
-            results.append(one_order(table))
-        except MeasureError as error:
-            raise MeasureError(f"{order}: {error}") from None
+    results = each_run(ORDERS, tables, one_order)
     first = max(result["first"] for result in results)
     final = max((result["final"] for result in results), key=lambda value: abs(value - NOMINAL))
     return {"first_mv": first * 1e3, "final_mv": final * 1e3}
 
 
-def read_orders(folder):
-    return [read_table(folder / f"startup_{order}" / "startup.dat", COLUMNS) for order in ORDERS]
-
-
 def main(argv):
-    return report("startup", argv, "", lambda folder: measure(read_orders(folder)))
+    runs = [f"startup_{order}" for order in ORDERS]
+    return report("startup", argv, "",
+                  lambda folder: measure(run_tables(folder, runs, "startup.dat", COLUMNS)))
 
 
 if __name__ == "__main__":

@@ -77,6 +77,22 @@ def mean_over(time, signal, start, stop):
     return float(np.mean(np.interp(grid, time, signal)))
 
 
+def run_tables(folder, names, table, columns):
+    """The table of each run folder folder/NAME, as parallel.py leaves them."""
+    return [read_table(folder / name / table, columns) for name in names]
+
+
+def each_run(names, tables, measure):
+    """measure(table) for every run, an error naming the run it came from."""
+    results = []
+    for name, table in zip(names, tables):
+        try:
+            results.append(measure(table))
+        except MeasureError as error:
+            raise MeasureError(f"{name}: {error}") from None
+    return results
+
+
 def report(bench, argv, default, figures):
     """Print the figures of argv[1], or of $SIGNOFF_DIR/default, as name = value."""
     path = pathlib.Path(argv[1] if len(argv) > 1 else os.environ.get("SIGNOFF_DIR", "."))
