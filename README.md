@@ -98,7 +98,7 @@ The tests are the unit tests of the post-processors, then `signoff run` on every
 make test
 ```
 
-`make crossings` runs each block bench once at the corner crossings of design notes section 32, outside the sign-off.
+`make crossings` runs each block bench once at the corner crossings of design notes section 33, outside the sign-off.
 
 ## 5. Layout of the repository
 

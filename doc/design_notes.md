@@ -128,7 +128,11 @@ The first ramp runs with mismatch at ff_hot counted two rising edges of PGOOD in
 
 In 11 of the 20 seeds at ss_cold and 2 at tt, the steps bench's operating point converges only through ngspice's transient fallback (CI run of commit 5428dee), and signoff notes it. The previous revision gave the same in 8 of 12 seeds at ss_cold, so it was not brought in by the DUMP follower, although the follower's floating nodes made even the nominal ss_cold run fall back until they were pulled to a rail. The bench starts with RUN and SINK_EN low and reads nothing before 4 us, after every block has been enabled, so an unsettled start does not reach its figures. The node that fails in those seeds was not found.
 
-## 32. Crossings
+## 32. Drawn DAC core
+
+The schematic's 11 by 12 array had no centre site, so bit 0, a single unit, could not have its centroid on the array's centre. The matched array is now 13 by 11, with bit 0 at the centre, twelve spare sites as dummies and a ring of 52, and the schematic's dummy section was changed to match. The first LVS of the drawn core failed with eight devices on an untied substrate and the left end dummy of RS floating, because the VSS spine was drawn with its corners in the wrong order and tied nothing. With the corners in order, DRC and LVS passed.
+
+## 33. Crossings
 
 Each block's shortest bench was run once at the four crossings below, outside CI, by `make crossings` (benches/blocks/crossings.py) on the cells of this revision, with the DAC core as its schematic. The table gives every figure that a limit of the specification or the architecture judges.
 
