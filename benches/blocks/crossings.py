@@ -23,7 +23,10 @@ import sys
 CROSSINGS = [("ss_hot_low",  "mos_ss", 3.0,  1.08,  125,  "res_typ", "cap_typ"),
              ("ff_hot_low",  "mos_ff", 3.0,  1.08,  125,  "res_typ", "cap_typ"),
              ("ss_cold_bcs", "mos_ss", 3.0,  1.08,  -40,  "res_bcs", "cap_bcs"),
-             ("ff_cold_wcs", "mos_ff", 3.6,  1.32,  -40,  "res_wcs", "cap_wcs")]
+             ("ff_cold_wcs", "mos_ff", 3.6,  1.32,  -40,  "res_wcs", "cap_wcs"),
+             ("ff_cold_low", "mos_ff", 3.0,  1.08,  -40,  "res_typ", "cap_typ"),
+             ("tt_wcs",      "mos_tt", 3.3,  1.2,   27,   "res_wcs", "cap_wcs"),
+             ("tt_bcs",      "mos_tt", 3.3,  1.2,   27,   "res_bcs", "cap_bcs")]
 
 WORKERS = 3
 COMMAND = ["ngspice", "-b", "run.sp"]
