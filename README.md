@@ -71,8 +71,8 @@ Every figure below was made by the CI run of commit 5428dee: `.ci/run`, which ca
 | VSOFT after the ramp that follows a dip (own row) | dip | 790 to 810 mV | 799.7 mV | ff_hot | extracted core | met |
 | Largest step, drawn core's own configuration | steps | at most 12 mV | 8.636 mV | ss_cold | extracted core | met |
 | Model against transistors | model | at most 2 mV | | | | pending, not built |
-| Sequencer testbench and reset test | logic | no failure, no unknown | | | | pending, not built |
-| Sequencer flow, violations and slack | flow | none, no negative slack | | | | pending, not built |
+| Sequencer testbench and reset test | logic | no failure, no unknown | | | | built, not yet run in CI |
+| Sequencer flow, violations and slack | flow | none, no negative slack | | | | built, not yet run in CI |
 
 The two stretch rows (monotonic ramps in the model's Monte Carlo seeds, and integrated VSOFT noise) gate nothing and wait for the model and noise benches. `signoff run signoff/divra.toml` therefore ends in SIGNOFF OPEN, and signoff/dac_core.toml in SIGNOFF PASS. Everything still open is listed, with its reason, in signoff/pending, which CI prints.
 
@@ -84,7 +84,7 @@ The DAC core (units, reference units, dummies and RS) is drawn by one KLayout sc
 
 ## 4. Running it
 
-Divra needs ngspice 45 with d_cosim and Icarus Verilog's libvvp, Icarus Verilog, KLayout, Magic and Netgen, Python 3 (the Makefile makes build/venv with the packages in requirements.txt), the IHP SG13G2 kit under $PDK_ROOT, and the `signoff` command, which judges every figure against the locked limits. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list in signoff/pending.
+Divra needs ngspice 45 with d_cosim and Icarus Verilog's libvvp, Icarus Verilog, KLayout, Magic and Netgen, Yosys and OpenROAD with the OpenROAD flow scripts at $FLOW_HOME, Python 3 (the Makefile makes build/venv with the packages in requirements.txt), the IHP SG13G2 kit under $PDK_ROOT, and the `signoff` command, which judges every figure against the locked limits. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list in signoff/pending.
 
 The main job runs the typical ramp of the whole IP and writes a plot of VSOFT against time to build/ramp_tt.png:
 
@@ -98,6 +98,8 @@ The tests are the unit tests of the post-processors, then `signoff run` on every
 make test
 ```
 
+The sequencer's two command benches run alone with `signoff sim signoff/divra.toml logic` and `signoff sim signoff/divra.toml flow`. The logic bench (tb/run.sh) compiles tb/sequencer_tb.sv with rtl/sequencer.sv in Icarus. The testbench holds its own model of the state table and of the two-flop synchronisers, and compares every output with it in the middle of each clock and 1 ns after each fall of RST_N or SGOOD_D. It runs a whole ramp at each DIV, pulses EN, SGOOD_D and RST_N at eight points of the sequence for 200 ns to ten clocks, moves DIV within the ramp, and ends with 3000 random events from a fixed seed. The flow bench (flow/run.sh) runs the stock OpenROAD flow on the sequencer at 400 kHz with the slow and fast Liberty corners and a 5% derate, in about a minute, and reads the DRC, antenna and unrouted-net counts and each corner's worst slack from the flow's reports.
+
 `make crossings` runs each block bench once at the corner crossings of design notes section 33, outside the sign-off.
 
 ## 5. Layout of the repository
@@ -108,6 +110,8 @@ The sources are arranged as follows.
 |---|---|
 | cells/ | SPICE cells and the two top levels |
 | rtl/ | sequencer |
+| tb/ | self-checking testbench of the sequencer and its runner (run.sh) |
+| flow/ | stock OpenROAD flow of the sequencer: run.sh, config.mk, SDC and the flow's Tcl hooks |
 | layout/ | KLayout script of the DAC core and its picture |
 | benches/ | ngspice benches of the sign-off, the side-by-side runner of the startup and dip benches (parallel.py), and block benches in benches/blocks/ |
 | measure/ | post-processors of the benches, with their tests in tests/ |
