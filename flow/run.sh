@@ -13,8 +13,11 @@ work=$(cd "$work" && pwd)
 # Each run starts from nothing, so an old report is never read
 rm -rf "$work/logs" "$work/objects" "$work/reports" "$work/results"
 
-make -C "$FLOW_HOME" DESIGN_CONFIG="$PWD/flow/config.mk" WORK_HOME="$work" \
-    FLOW_VARIANT=base NUM_CORES=1 finish > "$work/flow.log" 2>&1 || {
+# The flow runs in the work folder, because some steps write to the
+# current folder and $FLOW_HOME can be read-only.
+config=$PWD/flow/config.mk
+(cd "$work" && make -f "$FLOW_HOME/Makefile" DESIGN_CONFIG="$config" WORK_HOME="$work" \
+    FLOW_VARIANT=base NUM_CORES=1 finish) > "$work/flow.log" 2>&1 || {
     echo "flow: the stock flow failed; see $work/flow.log" >&2
     tail -n 20 "$work/flow.log" >&2
     exit 1
