@@ -3,12 +3,12 @@
 # ============================================================================
 FLOW_DIR := $(dir $(abspath $(lastword $(MAKEFILE_LIST))))
 
-export DESIGN_NAME     = sequencer
-export DESIGN_NICKNAME = sequencer
-export PLATFORM        = ihp-sg13g2
+export DESIGN_NAME        = sequencer
+export DESIGN_NICKNAME    = sequencer
+export PLATFORM           = ihp-sg13g2
 
-export VERILOG_FILES = $(FLOW_DIR)../rtl/sequencer.sv
-export SDC_FILE      = $(FLOW_DIR)sequencer.sdc
+export VERILOG_FILES      = $(FLOW_DIR)../rtl/sequencer.sv
+export SDC_FILE           = $(FLOW_DIR)sequencer.sdc
 export SYNTH_HDL_FRONTEND = slang
 
 # ----------------------------------------------------------------------------
@@ -25,19 +25,22 @@ export HOLD_SLACK_MARGIN = 0.1
 export CORE_UTILIZATION = 30
 export PLACE_DENSITY    = 0.6
 
-# The platform's tracks miss the cells' grid, which slows routing by three
+# Tracks on the cells' grid, because the platform's own miss it and
+# routing then takes three times as long
 export MAKE_TRACKS   = $(FLOW_DIR)make_tracks.tcl
 export FASTROUTE_TCL = $(FLOW_DIR)fastroute.tcl
 
 # ----------------------------------------------------------------------------
 # Clock tree
 # ----------------------------------------------------------------------------
-# Liberty limits fanout to 8, and the tree is held to it too
+# Liberty's fanout limit of 8 binds the clock tree too
 export CTS_CLUSTER_SIZE = 8
 export CTS_BUF_DISTANCE = 100
 
 # ----------------------------------------------------------------------------
 # Fill and reports
 # ----------------------------------------------------------------------------
+# Decap cells are left out, because the fill step runs after routing and
+# they are clean only when placed before it
 export FILL_CELLS            = sg13g2_fill_1 sg13g2_fill_2
 export POST_FINAL_REPORT_TCL = $(FLOW_DIR)final_figures.tcl

@@ -8,6 +8,7 @@
 import json
 import math
 import pathlib
+import re
 import sys
 
 from measure.waveform import MeasureError
@@ -17,6 +18,8 @@ CORNERS = ("slow", "fast")
 CHECKS = ("setup", "hold")
 ROUTE_METRICS = ("detailedroute__route__drc_errors", "detailedroute__antenna__violating__nets")
 FINAL_METRICS = {"setup": "finish__timing__setup__ws", "hold": "finish__timing__hold__ws"}
+DERATE = {"early": 0.95, "late": 1.05}
+DERATE_LINE = re.compile(r"^set_timing_derate\s+-(early|late)\s+(\S+)\s*$")
 
 # The flow's metrics keep five significant figures
 AGREEMENT_NS = 0.01
@@ -108,11 +111,29 @@ def read_metrics(path, names):
     return values
 
 
+def check_derate(path):
+    """The final SDC, which the last timing read, must hold the 5% derate."""
+    path = pathlib.Path(path)
+    if not path.is_file():
+        raise MeasureError(f"{path}: file not found")
+    found = {}
+    for line in path.read_text().splitlines():
+        match = DERATE_LINE.match(line.strip())
+        if match:
+            found[match[1]] = number(match[2], path)
+    for side, factor in DERATE.items():
+        if side not in found:
+            raise MeasureError(f"{path}: no {side} derate")
+        if abs(found[side] - factor) > 1e-6:
+            raise MeasureError(f"{path}: {side} derate {found[side]}, not {factor}")
+
+
 def measure(work):
     """violations, slack_slow_ns and slack_fast_ns of the run in work."""
     work = pathlib.Path(work)
     reports = work / "reports" / DESIGN
     logs = work / "logs" / DESIGN
+    check_derate(work / "results" / DESIGN / "6_1_fill.sdc")
     slacks, unrouted = read_figures_report(reports / "6_figures.rpt")
     route = read_metrics(logs / "5_2_route.json", ROUTE_METRICS)
     final = read_metrics(logs / "6_report.json", FINAL_METRICS.values())

@@ -6,7 +6,7 @@ import pytest
 from measure.flow import DESIGN, measure
 from measure.waveform import MeasureError
 from tests.cases.commands import post_command
-from tests.cases.flow_runs import FAST, SLOW, figures_report, flow_run
+from tests.cases.flow_runs import FAST, SDC, SLOW, figures_report, flow_run
 
 
 def test_run_of_this_machine(tmp_path):
@@ -67,10 +67,9 @@ def test_garbled_report_fails(tmp_path, text, message):
         measure(flow_run(tmp_path, report=text))
 
 
-@pytest.mark.parametrize("name", ["6_figures.rpt"])
-def test_missing_report_fails(tmp_path, name):
+def test_missing_report_fails(tmp_path):
     run = flow_run(tmp_path)
-    (run / "reports" / DESIGN / name).unlink()
+    (run / "reports" / DESIGN / "6_figures.rpt").unlink()
     result = post_command("flow", run)
     assert result.returncode != 0
     assert result.stdout == ""
@@ -98,4 +97,21 @@ def test_garbled_metrics_fail(tmp_path, name, text, message):
     run = flow_run(tmp_path)
     (run / "logs" / DESIGN / name).write_text(text)
     with pytest.raises(MeasureError, match=message):
+        measure(run)
+
+
+@pytest.mark.parametrize("sdc, message", [
+    (SDC.replace("set_timing_derate -late 1.0500\n", ""), "no late derate"),
+    (SDC.replace("-early 0.9500", "-early 0.9000"), "early derate 0.9, not 0.95"),
+    (SDC.replace("-late 1.0500", "-late 1.0500x"), "not a number"),
+])
+def test_final_sdc_without_the_derate_fails(tmp_path, sdc, message):
+    with pytest.raises(MeasureError, match=message):
+        measure(flow_run(tmp_path, sdc=sdc))
+
+
+def test_missing_final_sdc_fails(tmp_path):
+    run = flow_run(tmp_path)
+    (run / "results" / DESIGN / "6_1_fill.sdc").unlink()
+    with pytest.raises(MeasureError, match="file not found"):
         measure(run)

@@ -5,6 +5,13 @@ import json
 
 from measure.flow import DESIGN
 
+SDC = """current_design sequencer
+create_clock -name CLK -period 2500.0000 [get_ports {CLK}]
+set_propagated_clock [get_clocks {CLK}]
+set_timing_derate -early 0.9500
+set_timing_derate -late 1.0500
+"""
+
 # Figures of the sequencer's flow run on this machine, as its reports gave them
 SLOW = {"setup": 1999.0972, "hold": 0.2773}
 FAST = {"setup": 1999.6317, "hold": 0.1162}
@@ -20,7 +27,8 @@ def figures_report(slacks, unrouted=0):
     return "\n".join(lines) + "\n"
 
 
-def flow_run(folder, slacks=None, unrouted=0, drc=0, antenna=0, report=None, final=None):
+def flow_run(folder, slacks=None, unrouted=0, drc=0, antenna=0, report=None, final=None,
+             sdc=SDC):
     """A work folder as the flow leaves it, holding only what measure.flow reads.
 
     report replaces the text of 6_figures.rpt, and final the flow's worst
@@ -29,8 +37,10 @@ def flow_run(folder, slacks=None, unrouted=0, drc=0, antenna=0, report=None, fin
     slacks = slacks or {"slow": dict(SLOW), "fast": dict(FAST)}
     reports = folder / "reports" / DESIGN
     logs = folder / "logs" / DESIGN
-    reports.mkdir(parents=True)
-    logs.mkdir(parents=True)
+    results = folder / "results" / DESIGN
+    for place in (reports, logs, results):
+        place.mkdir(parents=True)
+    (results / "6_1_fill.sdc").write_text(sdc)
 
     if report is None:
         report = figures_report(slacks, unrouted)
