@@ -112,7 +112,7 @@ def read_metrics(path, names):
 
 
 def check_derate(path):
-    """The final SDC, which the last timing read, must hold the 5% derate."""
+    """The SDC that the final report reads must hold the 5% derate."""
     path = pathlib.Path(path)
     if not path.is_file():
         raise MeasureError(f"{path}: file not found")

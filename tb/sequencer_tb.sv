@@ -460,10 +460,10 @@ module sequencer_tb;
                     case_name = $sformatf("%s pulsed for %0d ns at %s", input_name(which),
                                           widths[width], point_name(point));
                     if (point == 0) begin
-                        quiet_off((point + width) % 2);
+                        quiet_off((point + width) % 4);
                         after_edge(5);
                     end else begin
-                        begin_ramp((point + width) % 2);
+                        begin_ramp((point + width) % 4);
                         if (point == 1)
                             after_edge(5);
                         else
