@@ -98,7 +98,7 @@ The tests are the unit tests of the post-processors, then `signoff run` on every
 make test
 ```
 
-The sequencer's two command benches run alone with `signoff sim signoff/divra.toml logic` and `signoff sim signoff/divra.toml flow`. The logic bench (tb/run.sh) compiles tb/sequencer_tb.sv with rtl/sequencer.sv in Icarus. The testbench holds its own model of the state table and of the two-flop synchronisers, and compares every output with it in the middle of each clock and 1 ns after each fall of RST_N or SGOOD_D. It runs a whole ramp at each DIV, pulses EN, SGOOD_D and RST_N at eight points of the sequence for 200 ns to ten clocks, moves DIV within the ramp, and ends with 3000 random events from a fixed seed. The flow bench (flow/run.sh) runs the stock OpenROAD flow on the sequencer at 400 kHz with the slow and fast Liberty corners and a 5% derate, in about a minute, and reads the DRC, antenna and unrouted-net counts and each corner's worst slack from the flow's reports.
+The sequencer's two command benches run alone with `signoff sim signoff/divra.toml logic` and `signoff sim signoff/divra.toml flow`. The logic bench (tb/run.sh) compiles tb/sequencer_tb.sv with rtl/sequencer.sv in Icarus. The testbench holds its own model of the state table and of the two-flop synchronisers, and compares every output with it in the middle of each clock and 1 ns after each fall of RST_N or SGOOD_D. Once RST_N has been asserted, each output that is unknown (x or z) at a check is counted for the reset test. It runs a whole ramp at each DIV, pulses EN, SGOOD_D and RST_N at eight points of the sequence for 200 ns to ten clocks, moves DIV within the ramp, and ends with 3000 random events from a fixed seed. The flow bench (flow/run.sh) runs the stock OpenROAD flow on the sequencer at 400 kHz with the slow and fast Liberty corners and a 5% derate, in about a minute, and reads the DRC, antenna and unrouted-net counts and each corner's worst slack from the flow's reports.
 
 `make crossings` runs each block bench once at the corner crossings of design notes section 33, outside the sign-off.
 
