@@ -49,6 +49,9 @@ RVBC    vbc     0      1G
 
 .control
 set num_threads=1
+set wr_singlescale
+set wr_vecnames
+save v(inp) v(pgood) v(vdda)
 tran 50n 330u
 let half = 0.5 * v(vdda)[0]
 meas tran t_rise when v(pgood)=$&half rise=1
@@ -59,5 +62,9 @@ let rise_mv = rise_v * 1000
 let fall_mv = fall_v * 1000
 echo "rise_mv = $&rise_mv"
 echo "fall_mv = $&fall_mv"
+let inp = v(inp)
+let pgood = v(pgood)
+let vdda = v(vdda)
+wrdata pgood.dat inp pgood vdda
 .endc
 .end
