@@ -13,7 +13,7 @@ VENV        := build/venv
 PYTHON      := $(VENV)/bin/python3
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all build venv gmid crossings ramp test pytest signoff pending clean
+.PHONY: all build venv gmid crossings noise-check ramp test pytest signoff pending clean
 
 all: build
 
@@ -56,12 +56,70 @@ gmid: venv
 crossings: venv
 	$(PYTHON) benches/blocks/crossings.py
 
+# thermal noise of rppd and on switches against 4kTR, at tt
+noise-check:
+	rm -rf build/noise_check
+	mkdir -p build/noise_check
+	cp $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/.spiceinit build/noise_check/
+	cd build/noise_check && PDK=ihp-sg13g2 ngspice -b $(CURDIR)/benches/blocks/noise_check.sp > run.log 2>&1
+	grep -E "^[a-z_]+ = " build/noise_check/run.log
+
 # ----------------------------------------------------------------------------
 # Main job: the typical ramp and its plot
 # ----------------------------------------------------------------------------
 ramp: build venv
 	$(SIGNOFF) sim signoff/divra.toml ramp --corner tt
 	$(PYTHON) -m measure.plot build/signoff/divra.sim.ramp/spec/ramp/tt/ramp.dat build/ramp_tt.png
+
+# ----------------------------------------------------------------------------
+# Datasheet plots
+# ----------------------------------------------------------------------------
+# Each plot's runs have a folder of their own under build/plots, and a run
+# whose tables are all there is reused. Delete the folder to run it again.
+# The ramp and steps runs take three cores each, so run these targets
+# without -j.
+PLOT_RUNS    := build/plots
+PLOT_CORNERS := tt,ss_cold,ff_hot
+STEP_SAMPLES := 9
+CURVES       := $(PYTHON) -m measure.curves
+RAMP_TABLES  := $(foreach corner,tt ss_cold ff_hot,$(PLOT_RUNS)/ramp/spec/ramp/$(corner)/ramp.dat)
+RAMP_ARGUMENTS = $(foreach table,$(RAMP_TABLES),$(word 6,$(subst /, ,$(table)))=$(table))
+STEP_TABLES  := $(foreach sample,$(shell seq $(STEP_SAMPLES)),$(PLOT_RUNS)/steps/spec/steps/tt_sample_$(sample)/steps.dat)
+
+.PHONY: plots plot-ramp plot-steps plot-pgood plot-stability plot-noise
+
+# $(call plot_run,BENCH,OPTIONS,TABLES)
+define plot_run
+	@for table in $(3); do \
+	    if [ ! -f $$table ]; then \
+	        $(SIGNOFF) sim signoff/divra.toml $(1) $(2) --out $(PLOT_RUNS)/$(1) || exit 1; \
+	        break; \
+	    fi; \
+	done
+endef
+
+plots: plot-ramp plot-steps plot-pgood plot-stability plot-noise layout-png
+
+plot-ramp: build venv
+	$(call plot_run,ramp,--corner $(PLOT_CORNERS) --samples 0 -j 3,$(RAMP_TABLES))
+	$(CURVES) ramp doc/ramp_corners.png $(RAMP_ARGUMENTS)
+	$(CURVES) current doc/current_corners.png $(RAMP_ARGUMENTS)
+
+plot-steps: build venv
+	$(call plot_run,steps,--corner tt --samples $(STEP_SAMPLES) -j 3,$(STEP_TABLES))
+	$(CURVES) steps doc/steps_tt.png tt $(STEP_TABLES)
+
+plot-pgood: build venv
+	$(call plot_run,pgood,--corner tt --samples 0,$(PLOT_RUNS)/pgood/spec/pgood/tt/pgood.dat)
+	$(CURVES) pgood doc/pgood_tt.png tt $(PLOT_RUNS)/pgood/spec/pgood/tt/pgood.dat
+
+plot-stability: build venv
+	$(call plot_run,stability,--corner tt --samples 0,$(PLOT_RUNS)/stability/spec/stability/tt/stability_code0.dat)
+	$(CURVES) stability doc/stability_tt.png tt $(PLOT_RUNS)/stability/spec/stability/tt
+
+plot-noise: build venv
+	$(call plot_run,noise,--corner tt --samples 0,$(PLOT_RUNS)/noise/spec/noise/tt/noise_done.dat)
+	$(CURVES) noise doc/noise_tt.png tt $(PLOT_RUNS)/noise/spec/noise/tt
 
 # ----------------------------------------------------------------------------
 # Tests: unit tests, then sign-off of every configuration
