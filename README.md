@@ -100,6 +100,8 @@ make test
 
 `make crossings` runs each block bench once at the corner crossings of design notes section 33, outside the sign-off.
 
+`make plots` writes the typical curves of the datasheet, doc/datasheet.md, into doc/ from bench runs that it keeps in build/plots, and reuses those runs while their tables are there. `make noise-check` compares the thermal noise of an rppd segment and of two on switches with 4kTR at tt.
+
 ## 5. Layout of the repository
 
 The sources are arranged as follows.
@@ -114,4 +116,4 @@ The sources are arranged as follows.
 | sizing/ | gm/ID table deck and script (`make gmid` writes build/gmid/) |
 | signoff/ | sign-off configurations, the locked limits and the pending list |
 | tests/ | unit tests, their inputs in tests/cases/, and the planted faults in tests/faults/ |
-| doc/ | design review findings, design notes and the README's pictures |
+| doc/ | design review findings, design notes, the datasheet and the pictures of both |
