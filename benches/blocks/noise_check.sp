@@ -56,11 +56,11 @@ setplot noise1
 let rppd_ratio = onoise_spectrum^2 / ($four_kt * $r_rppd)
 set rppd_ratio = $&rppd_ratio
 noise v(n) IN lin 1 10k 10k
-setplot noise3
+setplot noise2
 let nmos_ratio = onoise_spectrum^2 / ($four_kt * $r_nmos)
 set nmos_ratio = $&nmos_ratio
 noise v(p) IP lin 1 10k 10k
-setplot noise5
+setplot noise3
 let pmos_ratio = onoise_spectrum^2 / ($four_kt * $r_pmos)
 set pmos_ratio = $&pmos_ratio
 
