@@ -149,7 +149,7 @@ The following was not verified. Each item that leaves a binding row open stands 
 - The Python channel model is not built, so the model's agreement with the transistors and the monotonic yield of its Monte Carlo ramps have no figure, and the planted fault that must move a figure of the model does not exist yet.
 - The sequencer has no self-checking testbench, no reset test in Icarus and no OpenROAD flow run, so its logic rows and slack rows are open, and the planted logic fault does not exist yet. Every whole-IP bench runs with DIV = 0, so the ramps of 500 us to 2 ms have not been simulated.
 - The noise stretch row is missed at CODE = 50 (152.7 to 159.1 uV against 100 uV), while the DONE state stays at 51.1 uV or less. Most of it is the thermal and flicker noise of the bias path that feeds the four reference units (the IREF copy, the PMOS mirror and the 50 kohm lead-lag resistor at NREF), which the DAC copies to the code's units at CODE/4, so about 180 nV/sqrt(Hz) reaches VSOFT up to the 1.1 MHz pole of RS with the VSOFT capacitance. It has not been reduced.
-- Noise is estimated from .noise at two static states, because ngspice has no periodic noise analysis and its devices are silent in transient. Noise folded by the clocked steering and by the sequencer's edges is not included. The thermal noise of the kit's rppd and of NMOS and PMOS on switches was checked against 4kTR by benches/blocks/noise_check.sp at tt (`make noise-check`), at ss_cold and ff_hot, and at the four crossings of design notes section 33, with ratios of 1.000 to 1.013.
+- Noise is estimated from .noise at two static states, because ngspice has no periodic noise analysis and its devices are silent in transient. Noise folded by the clocked steering and by the sequencer's edges is not included. The testbench's VBG and IREF are noiseless apart from their 100 ohm and 10 Mohm source resistances, so the noise of the bandgap and of the current reference adds to these figures. The thermal noise of the kit's rppd and of NMOS and PMOS on switches was checked against 4kTR by benches/blocks/noise_check.sp at tt (`make noise-check`), at ss_cold and ff_hot, and at the four crossings of design notes section 33, with ratios of 1.000 to 1.013.
 - At ss_cold the noise bench's DONE state finds its operating point only through ngspice's transient fallback. The same state wired as in the psrr bench converges and gives the same integrated noise.
 - The whole IP was run only at tt, ss_cold and ff_hot. The block benches were run once at four crossings (design notes, section 33), but ff at -40 C and 3.0 V and typical MOS with each passive extreme were not run, nor was any whole-IP bench at a crossing.
 - supply_good releases HOLD at 2.32 V (ff_hot_low) and 2.29 V (ff_cold_wcs), below the architecture's 2.4 V. A detector that stacks two MOS thresholds spreads 0.51 V over the kit's corners, more than the 0.5 V window.
