@@ -13,7 +13,7 @@ VENV        := build/venv
 PYTHON      := $(VENV)/bin/python3
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all build venv gmid crossings ramp test pytest signoff pending clean
+.PHONY: all build venv gmid crossings ramp model-sweep test pytest signoff pending clean
 
 all: build
 
@@ -62,6 +62,13 @@ crossings: venv
 ramp: build venv
 	$(SIGNOFF) sim signoff/divra.toml ramp --corner tt
 	$(PYTHON) -m measure.plot build/signoff/divra.sim.ramp/spec/ramp/tt/ramp.dat build/ramp_tt.png
+
+# ----------------------------------------------------------------------------
+# Model Monte Carlo: 10,000 ramps at each corner and DIV setting
+# ----------------------------------------------------------------------------
+model-sweep: build venv
+	$(SIGNOFF) sim signoff/divra.toml model --samples 0 -j 3
+	$(PYTHON) -m model.sweep build/signoff/divra.sim.model/spec/model build/model_sweep.md
 
 # ----------------------------------------------------------------------------
 # Tests: unit tests, then sign-off of every configuration
