@@ -91,6 +91,7 @@ def evaluate(table, noise, temp_c, sampled):
         "tau_us": channel.tau_s * 1e6,
         "unit_sigma_pct": unit * 100,
         "noise_uv": channel.noise_rms_v() * 1e6,
+        "noise_spice_uv": fit.integrated_noise(noise["vsoft"]) * 1e6,
     }
     return figures, channel, spread
 

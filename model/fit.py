@@ -30,8 +30,8 @@ REFERENCE_V = 0.8
 ERROR_FROM_V = 0.45
 
 # settling is read on the step from code 25 to 24, a change of bit 0 alone,
-# between these shares of the step. The last 1% of a step settles slowly,
-# with the VBN helper, and is left to the transistor benches.
+# between these shares of the step. The last 1% of a step settles more
+# slowly and is left to the transistor benches.
 SETTLE_CODE = 24
 SETTLE_SHARES = (0.5, 0.04)
 MIN_SETTLE_ROWS = 3
@@ -188,7 +188,7 @@ def fit_settling(table, code=SETTLE_CODE):
     line through the log of its distance from the settled value."""
     time, vsoft = table["time"], table["vsoft"]
     rows = code_runs(table, 0).get(code)
-    if rows is None or rows[0] == 0:
+    if rows is None or rows[0] == 0 or rows[-1] + 1 >= len(time):
         raise MeasureError(f"CODE {code} is missing for the settling fit")
     start = vsoft[rows[0] - 1]
     final = float(np.interp(time[rows[-1] + 1] - BEFORE_CHANGE, time, vsoft))
@@ -229,6 +229,12 @@ def fit_noise(vref, vrefb):
     divider = vref["onoise_spectrum"] ** 2
     buffer = np.maximum(vrefb["onoise_spectrum"] ** 2 - divider, 0)
     return {"noise_hz": frequency, "divider_v2hz": divider, "buffer_v2hz": buffer}
+
+
+def integrated_noise(spectrum):
+    """RMS of a .noise output spectrum in V/sqrt(Hz), trapezoids in frequency."""
+    density = spectrum["onoise_spectrum"] ** 2
+    return float(np.sqrt(np.sum((density[1:] + density[:-1]) / 2 * np.diff(spectrum["frequency"]))))
 
 
 def fit_channel(table, noise, temp_c, with_errors=False):

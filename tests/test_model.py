@@ -258,3 +258,9 @@ def test_bench_outside_signoff_fails():
     result = subprocess.run([sys.executable, "-m", "model.bench"], cwd=ROOT, env=environment,
                             capture_output=True, text=True, timeout=60)
     assert result.returncode == 2
+
+
+def test_integrated_noise_of_a_flat_spectrum():
+    spectrum = {"frequency": np.array([1.0, 1e3, 1e6]),
+                "onoise_spectrum": np.array([50e-9, 50e-9, 50e-9])}
+    assert fit.integrated_noise(spectrum) == pytest.approx(50e-9 * np.sqrt(1e6 - 1))

@@ -100,6 +100,8 @@ make test
 
 `make crossings` runs each block bench once at the corner crossings of design notes section 33, outside the sign-off.
 
+`make model-sweep` runs the model bench at the three corners and then draws 10,000 seeded mismatch ramps of each corner's fitted model for every DIV setting, and writes the table to build/model_sweep.md.
+
 ## 5. Layout of the repository
 
 The sources are arranged as follows.
@@ -111,6 +113,7 @@ The sources are arranged as follows.
 | layout/ | KLayout script of the DAC core and its picture |
 | benches/ | ngspice benches of the sign-off, the side-by-side runner of the startup and dip benches (parallel.py), and block benches in benches/blocks/ |
 | measure/ | post-processors of the benches, with their tests in tests/ |
+| model/ | channel model, its fit to one run of benches/model.sp, its Monte Carlo and the model bench |
 | sizing/ | gm/ID table deck and script (`make gmid` writes build/gmid/) |
 | signoff/ | sign-off configurations, the locked limits and the pending list |
 | tests/ | unit tests, their inputs in tests/cases/, and the planted faults in tests/faults/ |
