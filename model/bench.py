@@ -129,7 +129,7 @@ def main():
         parallel.run_all([DECK], place, header, netlist)
         table, noise = read_run(place / DECK.stem)
         figures, channel, spread = evaluate(table, noise, temp_c, sampled)
-    except (parallel.BenchError, MeasureError) as error:
+    except (parallel.BenchError, MeasureError, OSError) as error:
         print(f"model: {error}", file=sys.stderr)
         return 1
     save(place / "parameters.json", channel, spread)

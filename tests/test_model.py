@@ -264,3 +264,17 @@ def test_integrated_noise_of_a_flat_spectrum():
     spectrum = {"frequency": np.array([1.0, 1e3, 1e6]),
                 "onoise_spectrum": np.array([50e-9, 50e-9, 50e-9])}
     assert fit.integrated_noise(spectrum) == pytest.approx(50e-9 * np.sqrt(1e6 - 1))
+
+
+def test_missing_simulator_exits_non_zero(tmp_path):
+    header = tmp_path / "header.spice"
+    header.write_text("* nokit\n")
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text("* no cells\n")
+    environment = dict(os.environ, SIGNOFF_DIR=str(tmp_path), SIGNOFF_HEADER=str(header),
+                       SIGNOFF_NETLIST=str(netlist), SIGNOFF_TEMP="27", SIGNOFF_SEED="",
+                       PATH=str(tmp_path))
+    result = subprocess.run([sys.executable, "-m", "model.bench"], cwd=ROOT, env=environment,
+                            capture_output=True, text=True, timeout=60)
+    assert result.returncode == 1
+    assert "ngspice" in result.stderr
