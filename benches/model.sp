@@ -57,8 +57,8 @@ VP3     p3      0      dc 0 pulse({vdd} 0 {t1+9*tc+3*skew}   {te} {te} {8*tc-te}
 VP4     p4      0      dc 0 pulse({vdd} 0 {t1+17*tc+4*skew}  {te} {te} {16*tc-te} {32*tc})
 VP5     p5      0      dc 0 pulse({vdd} 0 {t1+33*tc+5*skew}  {te} {te} {32*tc-te} {64*tc})
 
-* WIN ends the count at code 0
-VWIN    win     0      dc 0 pwl(0 1 {tcount-tc/2} 1 {tcount-tc/2+te} 0)
+* WIN starts the count at code 63 and ends it at code 0
+VWIN    win     0      dc 0 pwl(0 0 1u 0 {1u+te} 1 {tcount-tc/2} 1 {tcount-tc/2+te} 0)
 
 * Bit i alone during sweep i + 2, the first sweep being code 0
 VR0     r0      0      dc 0 pulse(0 {vdd} {tsweep+1*period+0*skew} {te} {te} {period-2*te} 1)
@@ -86,12 +86,15 @@ BC4N    c4n     0      V = {vdd} - V(c4)
 BC5N    c5n     0      V = {vdd} - V(c5)
 BC6N    c6n     0      V = {vdd} - V(c6)
 
-* DONE in the noise analyses, enabled from 2 us in the transient
+* The transient starts in the DONE state of the noise analyses, and the
+* sink is enabled at 2 us. Started with RUN and RELEASE low, two seeds of
+* three at ss_cold found their operating point only through ngspice's
+* transient fallback.
 VSINK   sink_en 0      dc 0      pwl(0 0 2u 0 {2u+te} {vdd})
-VRUN    run     0      dc {vdd}  pwl(0 0 2u 0 {2u+te} {vdd})
-VREL    release 0      dc {vdd}  pwl(0 0 {t1} 0 {t1+te} {vdd})
+VRUN    run     0      {vdd}
+VREL    release 0      {vdd}
 
-* MARK holds the code, -3 before code 63 is released. PHASE is 0 while
+* MARK holds the code, and -3 until the count starts. PHASE is 0 while
 * the codes count and 1 during the sweeps.
 BCODE   code    0      V = (V(c0) + 2*V(c1) + 4*V(c2) + 8*V(c3) + 16*V(c4) + 32*V(c5)
 +                          + 64*V(c6)) / {vdd}

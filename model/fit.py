@@ -3,8 +3,8 @@
 # ============================================================================
 """Fits of the channel's parameters to one run of benches/model.sp.
 
-model.dat holds the transient: MARK is the code (-3 before code 63 is
-released), PHASE is 0 while the codes count and 1 during the bit sweeps,
+model.dat holds the transient: MARK is the code (-3 until the count
+starts), PHASE is 0 while the codes count and 1 during the bit sweeps,
 FORCE is the voltage that VSOFT is forced to in the sweeps and I_FORCE the
 current that the forcing source delivers into VSOFT.
 """
