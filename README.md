@@ -70,11 +70,11 @@ Every figure below was made by the CI run of commit 5428dee: `.ci/run`, which ca
 | Clocks of the ramp after a dip, RELEASE to DONE (own row) | dip | exactly 101 | 101 | tt | extracted core | met |
 | VSOFT after the ramp that follows a dip (own row) | dip | 790 to 810 mV | 799.7 mV | ff_hot | extracted core | met |
 | Largest step, drawn core's own configuration | steps | at most 12 mV | 8.636 mV | ss_cold | extracted core | met |
-| Model against transistors | model | at most 2 mV | | | | pending, not built |
+| Model against transistors | model | at most 2 mV | | | extracted core | built after that run, not yet run in CI |
 | Sequencer testbench and reset test | logic | no failure, no unknown | | | | pending, not built |
 | Sequencer flow, violations and slack | flow | none, no negative slack | | | | pending, not built |
 
-The two stretch rows (monotonic ramps in the model's Monte Carlo seeds, and integrated VSOFT noise) gate nothing and wait for the model and noise benches. `signoff run signoff/divra.toml` therefore ends in SIGNOFF OPEN, and signoff/dac_core.toml in SIGNOFF PASS. Everything still open is listed, with its reason, in signoff/pending, which CI prints.
+The two stretch rows (monotonic ramps in the model's Monte Carlo seeds, and integrated VSOFT noise) gate nothing. The model bench, built after that run, gives the first, and the second waits for the noise bench. `signoff run signoff/divra.toml` therefore ends in SIGNOFF OPEN, and signoff/dac_core.toml in SIGNOFF PASS. Everything still open is listed, with its reason, in signoff/pending, which CI prints.
 
 ## 3. Layout of the DAC core
 
