@@ -7,9 +7,9 @@
     VREFB       = VREF + VOS
     I_i(V)      = 2^i x I0 x g(V) x (1 + e_i)
 
-g(V) is the DAC's compliance, 1 at VSOFT = 0.8 V, and falls towards 0 as
-VSOFT nears the voltage at which the units leave saturation. VSOFT appears
-on both sides, so each code is solved by bisection.
+g(V) is the DAC's compliance, 1 at VSOFT = 0.8 V, falling to 0 at 0 V as
+the cascodes and then the units leave saturation. VSOFT appears on both
+sides, so each code is solved by bisection.
 """
 import dataclasses
 

@@ -23,9 +23,10 @@ UNIT_BETA_UM = 0.005
 UNIT_AREA_UM2 = 100.0
 
 # RS: the kit's rppd mismatch (resistors_mod_mismatch.lib) sets
-# smm_rsh = 1.5%. Each of the four segments is drawn at that full spread,
-# without the area scaling of the r3_cmc model, which overstates RS's
-# spread and only scales every step alike.
+# smm_rsh = 1.5%, which Kit and Tool Notes, section 3, gives for a small
+# device. Each of the four larger segments is drawn at that full spread,
+# which overstates RS's spread. RS scales every step alike, so it moves no
+# ramp's monotonicity.
 RS_SEGMENTS = 4
 RS_SEGMENT_SIGMA = 0.015
 
