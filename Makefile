@@ -13,7 +13,7 @@ VENV        := build/venv
 PYTHON      := $(VENV)/bin/python3
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all build venv gmid crossings noise-check ramp test pytest signoff pending clean
+.PHONY: all build venv gmid crossings noise-check ramp model-sweep test pytest signoff pending clean
 
 all: build
 
@@ -120,6 +120,13 @@ plot-stability: build venv
 plot-noise: build venv
 	$(call plot_run,noise,--corner tt --samples 0,$(PLOT_RUNS)/noise/spec/noise/tt/noise_done.dat)
 	$(CURVES) noise doc/noise_tt.png tt $(PLOT_RUNS)/noise/spec/noise/tt
+
+# ----------------------------------------------------------------------------
+# Model Monte Carlo: 10,000 ramps at each corner and DIV setting
+# ----------------------------------------------------------------------------
+model-sweep: build venv
+	$(SIGNOFF) sim signoff/divra.toml model --samples 0 -j 3
+	$(PYTHON) -m model.sweep build/signoff/divra.sim.model/spec/model build/model_sweep.md
 
 # ----------------------------------------------------------------------------
 # Tests: unit tests, then sign-off of every configuration

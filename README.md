@@ -70,11 +70,11 @@ Every figure below was made by the CI run of commit 5428dee: `.ci/run`, which ca
 | Clocks of the ramp after a dip, RELEASE to DONE (own row) | dip | exactly 101 | 101 | tt | extracted core | met |
 | VSOFT after the ramp that follows a dip (own row) | dip | 790 to 810 mV | 799.7 mV | ff_hot | extracted core | met |
 | Largest step, drawn core's own configuration | steps | at most 12 mV | 8.636 mV | ss_cold | extracted core | met |
-| Model against transistors | model | at most 2 mV | | | | pending, not built |
+| Model against transistors | model | at most 2 mV | | | extracted core | built, not yet run in CI |
 | Sequencer testbench and reset test | logic | no failure, no unknown | | | | built, not yet run in CI |
 | Sequencer flow, violations and slack | flow | none, no negative slack | | | | built, not yet run in CI |
 
-The two stretch rows (monotonic ramps in the model's Monte Carlo seeds, and integrated VSOFT noise) gate nothing and wait for the model and noise benches. `signoff run signoff/divra.toml` therefore ends in SIGNOFF OPEN, and signoff/dac_core.toml in SIGNOFF PASS. Everything still open is listed, with its reason, in signoff/pending, which CI prints.
+The two stretch rows (monotonic ramps in the model's Monte Carlo seeds, and integrated VSOFT noise) gate nothing. The model bench, built after that run, gives the first, and the second waits for the noise bench. `signoff run signoff/divra.toml` therefore ends in SIGNOFF OPEN, and signoff/dac_core.toml in SIGNOFF PASS. Everything still open is listed, with its reason, in signoff/pending, which CI prints.
 
 ## 3. Layout of the DAC core
 
@@ -104,6 +104,8 @@ The sequencer's two command benches run alone with `signoff sim signoff/divra.to
 
 `make plots` writes the typical curves of the datasheet, doc/datasheet.md, into doc/ from bench runs that it keeps in build/plots, and reuses those runs while their tables are there. `make noise-check` compares the thermal noise of an rppd segment and of two on switches with 4kTR at tt.
 
+`make model-sweep` runs the model bench at the three corners and then draws 10,000 seeded mismatch ramps of each corner's fitted model for every DIV setting, and writes the table to build/model_sweep.md.
+
 ## 5. Layout of the repository
 
 The sources are arranged as follows.
@@ -117,6 +119,7 @@ The sources are arranged as follows.
 | layout/ | KLayout script of the DAC core and its picture |
 | benches/ | ngspice benches of the sign-off, the side-by-side runner of the startup and dip benches (parallel.py), and block benches in benches/blocks/ |
 | measure/ | post-processors of the benches, with their tests in tests/ |
+| model/ | channel model, its fit to one run of benches/model.sp, its Monte Carlo and the model bench |
 | sizing/ | gm/ID table deck and script (`make gmid` writes build/gmid/) |
 | signoff/ | sign-off configurations, the locked limits and the pending list |
 | tests/ | unit tests, their inputs in tests/cases/, and the planted faults in tests/faults/ |
