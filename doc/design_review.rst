@@ -10,8 +10,10 @@ concrete cases through it at the worst corner. The table below lists each
 finding with its failing case, its severity, the fix taken and the test or run
 that covers it. Findings 1 to 7 came from the first review of the plan, and
 finding 8 from a second reading of it. Findings 9 to 13 came from the review
-of the first circuit, and findings 14 to 16 from the review of the DUMP
-steering and the supply-good reset before they were built (section 3).
+of the first circuit, findings 14 to 16 from the review of the DUMP
+steering and the supply-good reset before they were built (section 3), and
+findings 17 to 22 from the review of supply_good's fine detector (section
+4).
 
 .. list-table::
    :header-rows: 1
@@ -156,6 +158,58 @@ steering and the supply-good reset before they were built (section 3).
      - The forcing ramps start at 0.85 V, and each code is held 1.2 us.
      - compliance_mv (own row dac_compliance) and the step rows of the
        steps bench at the three corners.
+   * - DR-17
+     - Whole-IP startup with VDDA first at ff_hot stopped on a too small
+       timestep at 1.0628 ms, as HOLD was released with VDDD at 0.845 V, so
+       both startup rows had no value. The cell without the fine detector
+       ran through.
+     - high
+     - Estimated wire loads of 5 fF on XF, S, FD and T and on the NOR's
+       inner nodes, and a cap_cmim of 96 fF on S, which slows the tap's
+       step when HOLD switches the hysteresis.
+     - startup and dip benches at the three corners. The startup bench at
+       ff_hot met both rows with the loads on XF, S, FD and T (145.9 mV,
+       799.7 mV) before CI.
+   * - DR-18
+     - With VBG absent the release falls back to the coarse detector, 2.29 V
+       at ff_cold_wcs. With VBG arriving between VDDA of 2.50 and 2.56 V,
+       HOLD released at 2.29 V, SGOOD_D stayed high for 76 us, and HOLD was
+       raised again at 2.565 V, so the sequencer started and was reset.
+     - medium
+     - No change to the cell. HOLD clamps VSOFT and resets the sequencer,
+       and a full ramp follows, so the false start is safe. The datasheet
+       requires VBG to be valid before VDDA reaches 2.3 V.
+     - The datasheet's pin table. The whole-IP benches drive VBG as
+       min(1.2, VDDA - 0.3) and do not run a late VBG.
+   * - DR-19
+     - The cell drew 2.19 uA at tt, over the 2 uA of Divra Architecture,
+       section 5.4.
+     - low
+     - Divider segments of 0.5u/800u (12.5 Mohm), 1.92 uA at tt.
+     - iq_ua of benches/blocks/supply_good.sp, design notes section 40.
+   * - DR-20
+     - The new high-impedance nodes had no estimated wire loads, and the
+       output comment still read NOR(X, DN).
+     - low
+     - Loads added and the comments mended.
+     - The cell.
+   * - DR-21
+     - The block bench with mismatch at ff_cold_wcs stopped on a too small
+       timestep at the fine falling trip in seed 13. The old cell also
+       stopped, in one tt seed of 360.
+     - low
+     - The loads and the capacitor of DR-17. The stops did not go to zero
+       (design notes, section 40).
+     - 320 mismatch runs of the block bench, run once outside CI (design
+       notes, section 40). No CI bench holds supply_good with mismatch.
+   * - DR-22
+     - Divra Architecture, sections 2 and 4, lists supply_good without VBG
+       and VBG as the divider's input alone. At ss with bcs passives and
+       125 C the coarse detector releases at 2.812 V, above the fine one.
+     - low
+     - The architecture is listed in signoff/pending as a find. 2.812 V is
+       inside the 2.9 V window.
+     - make crossings.
 
 2. VBN helper loop
 ==================
@@ -202,3 +256,31 @@ Parts that the review tried to break and could not are listed below.
 The review did not run the startup, psrr, pgood, noise and model benches,
 the Icarus reset test, the stock flow, whole-IP dips at ss_cold and ff_hot,
 or any extracted layout. Those that exist now are run by CI.
+
+4. Supply-good threshold referred to VBG
+========================================
+
+The block benches at the corner crossings put supply_good's release at
+2.29 to 2.35 V at ff, under the 2.4 to 2.9 V of Divra Architecture, section
+4, because its two stacked MOS thresholds spread 0.46 V over the corners.
+The cell now also compares a 14/30 tap of VDDA with VBG, and releases HOLD
+only when both detectors say good. The change adds an input to the cell, so
+it was reviewed before it was built. The reviewer was given the
+specification, the architecture and a copy of the project with the proposed
+cell, and simulated the whole IP and the block. Findings DR-17 to DR-22
+came from that review.
+
+Parts that the review tried to break and could not are listed below.
+
+- Thresholds and hysteresis at 15 corners and crossings, and over 20 to 60
+  mismatch seeds at tt, ss_cold, ff_hot and three crossings: rise 2.678 to
+  2.755 V, hysteresis at least 100 mV.
+- The dip bench at tt and ss_cold, and a 10 us dip to 2.45 V at tt, which
+  only the fine detector sees: HOLD and SGOOD_D fell together, and a full
+  ramp followed.
+- Dips of 1.5 us from 2.30 to 2.60 V at 1 to 10 ns resolution across the
+  trip: SGOOD_D was low before any level shifter output was forced.
+
+The review did not run startup at tt or with VDDD first at ff_hot to the
+end, the dip bench at ff_hot, whole-IP runs with mismatch or at the
+crossings, or a slow or overshooting bandgap.

@@ -134,7 +134,7 @@ The schematic's 11 by 12 array had no centre site, so bit 0, a single unit, coul
 
 ## 33. Crossings
 
-Each block's shortest bench was run once at the four crossings below, outside CI, by `make crossings` (benches/blocks/crossings.py) on the cells of this revision, with the DAC core as its schematic. The table gives every figure that a limit of the specification or the architecture judges.
+Each block's shortest bench was run once at the seven crossings below, outside CI, by `make crossings` (benches/blocks/crossings.py), with the DAC core as its schematic. The last three were added to the first four, and the table comes from one run of all seven on the cells of this revision, with the supply_good of section 40.
 
 | Crossing | MOS | VDDA | VDDD | Temperature | Passives |
 |---|---|---|---|---|---|
@@ -142,29 +142,84 @@ Each block's shortest bench was run once at the four crossings below, outside CI
 | ff_hot_low | ff | 3.0 V | 1.08 V | 125 C | typical |
 | ss_cold_bcs | ss | 3.0 V | 1.08 V | -40 C | bcs |
 | ff_cold_wcs | ff | 3.6 V | 1.32 V | -40 C | wcs |
+| ff_cold_low | ff | 3.0 V | 1.08 V | -40 C | typical |
+| tt_wcs | tt | 3.3 V | 1.2 V | 27 C | wcs |
+| tt_bcs | tt | 3.3 V | 1.2 V | 27 C | bcs |
 
-The figures are listed below, with the limit each is held to.
+The figures that a limit of the specification or the architecture judges are listed below. Every one is met. The supply_good current is a budget of the architecture at tt rather than a limit, and exceeds 2 uA at the two crossings with fast MOS and 3.6 V or bcs resistors.
 
-| Bench | Figure | ss_hot_low | ff_hot_low | ss_cold_bcs | ff_cold_wcs | Limit | Status |
-|---|---|---|---|---|---|---|---|
-| bias_startup | ibuf_ua | 3.204 | 3.217 | 3.199 | 3.215 | bias starts, 3.2 uA | met |
-| bias_startup | icmp_ua | 1.602 | 1.608 | 1.599 | 1.607 | bias starts, 1.6 uA | met |
-| dac_dynamic | helper_pm_deg | 75.5 | 73.5 | 68.5 | 61.8 | at least 50 | met |
-| dac_dynamic | settle_error_mv | 0.246 | 0.168 | 0.029 | 0.029 | at most 1 | met |
-| dac_dynamic | sink_settle_us | 1.77 | 1.63 | 1.75 | 1.80 | START, 2.5 us | met |
-| dac_static | first_mv | 130.2 | 124.1 | 132.4 | 87.3 | at most 300 | met |
-| dac_static | step_min_mv | 8.13 | 8.21 | 7.00 | 8.65 | at least 4 | met |
-| dac_static | step_max_mv | 8.20 | 8.25 | 7.09 | 8.71 | at most 12 | met |
-| dac_static | final_mv | 800.0 | 800.0 | 800.0 | 800.0 | 790 to 810 | met |
-| dac_static | compliance_mv | 258.0 | 247.0 | 184.7 | 174.9 | at most 400 | met |
-| level_shifter | hold_ok | 1 | 1 | 1 | 1 | output held at 0 | met |
-| pgood_comp | rise_mv | 641.2 | 641.2 | 641.2 | 641.2 | 628 to 652 | met |
-| pgood_comp | transitions | 2.04 | 2.04 | 2.04 | 2.05 | no chatter | met |
-| supply_good | vth_rise_v | 2.693 | 2.322 | 2.752 | 2.291 | 2.4 to 2.9 | missed at ff |
-| supply_good | hyst_mv | 133 | 120 | 100 | 86 | at least 50 | met |
-| vref_buffer_ac | pm0_deg, pm80_deg | 75.6, 81.4 | 74.6, 80.6 | 69.9, 76.1 | 74.6, 79.4 | at least 50 | met |
-| vref_buffer_ac | gbw_mhz | 8.43 | 8.55 | 14.41 | 12.62 | at least 5 | met |
-| vref_buffer_ac | psrr_db | 64.9 | 64.6 | 68.9 | 69.1 | at least 20 | met |
-| vref_buffer_tran | settle_error_mv | 0.001 | 0.001 | 0.000 | 0.000 | at most 1 | met |
+| Bench | Figure | ss_hot_low | ff_hot_low | ss_cold_bcs | ff_cold_wcs | ff_cold_low | tt_wcs | tt_bcs | Limit |
+|---|---|---|---|---|---|---|---|---|---|
+| bias_startup | ibuf_ua | 3.204 | 3.217 | 3.199 | 3.215 | 3.211 | 3.209 | 3.209 | bias starts, 3.2 uA |
+| bias_startup | icmp_ua | 1.602 | 1.608 | 1.599 | 1.607 | 1.606 | 1.604 | 1.604 | bias starts, 1.6 uA |
+| dac_dynamic | helper_pm_deg | 75.5 | 73.5 | 68.5 | 61.8 | 65.1 | 71.2 | 69.5 | at least 50 |
+| dac_dynamic | settle_error_mv | 0.246 | 0.168 | 0.029 | 0.029 | 0.013 | 0.075 | 0.005 | at most 1 |
+| dac_dynamic | sink_settle_us | 1.77 | 1.63 | 1.74 | 1.79 | 1.69 | 1.84 | 1.57 | START, 2.5 us |
+| dac_static | first_mv | 130.2 | 124.1 | 132.4 | 87.3 | 102.8 | 98.0 | 135.2 | at most 300 |
+| dac_static | step_min_mv | 8.13 | 8.21 | 7.00 | 8.65 | 7.86 | 8.75 | 7.18 | at least 4 |
+| dac_static | step_max_mv | 8.20 | 8.25 | 7.09 | 8.71 | 7.92 | 8.81 | 7.23 | at most 12 |
+| dac_static | final_mv | 800.0 | 800.0 | 800.0 | 800.0 | 800.0 | 800.0 | 800.0 | 790 to 810 |
+| dac_static | compliance_mv | 258.0 | 247.0 | 184.7 | 174.9 | 176.1 | 205.2 | 205.2 | at most 400 |
+| level_shifter | hold_ok | 1 | 1 | 1 | 1 | 1 | 1 | 1 | output held at 0 |
+| pgood_comp | rise_mv | 641.2 | 641.2 | 641.2 | 641.2 | 641.2 | 641.3 | 641.3 | 628 to 652 |
+| pgood_comp | transitions | 2.04 | 2.04 | 2.04 | 2.05 | 2.04 | 2.04 | 2.04 | no chatter |
+| supply_good | vth_rise_v | 2.704 | 2.704 | 2.752 | 2.707 | 2.701 | 2.706 | 2.702 | 2.4 to 2.9 |
+| supply_good | hyst_mv | 144 | 157 | 100 | 160 | 152 | 161 | 153 | at least 50 |
+| supply_good | iq_ua | 1.57 | 1.67 | 1.82 | 2.11 | 1.77 | 1.77 | 2.09 | 2 uA budget at tt |
+| vref_buffer_ac | pm0_deg | 75.6 | 74.6 | 69.9 | 74.6 | 72.0 | 76.4 | 71.0 | at least 50 |
+| vref_buffer_ac | pm80_deg | 81.4 | 80.6 | 76.1 | 79.4 | 77.5 | 81.4 | 77.3 | at least 50 |
+| vref_buffer_ac | gbw_mhz | 8.43 | 8.55 | 14.41 | 12.62 | 13.54 | 10.22 | 11.88 | at least 5 |
+| vref_buffer_ac | psrr_db | 64.9 | 64.6 | 68.9 | 69.1 | 69.3 | 67.4 | 66.2 | at least 20 |
+| vref_buffer_tran | settle_error_mv | 0.001 | 0.001 | 0.000 | 0.000 | 0.000 | 0.001 | 0.001 | at most 1 |
 
-The supply_good release threshold misses the architecture's 2.4 V at both ff crossings. The fast MOS corner alone lowers it by 170 mV from 2.517 V at tt (92 mV in the PMOS diode and 79 mV in the sense NMOS), and wcs resistors take 71 mV more, while ss with bcs resistors raises it to 2.75 V. A detector that stacks two MOS thresholds spreads 0.51 V over the kit's corners, more than the 0.5 V window, so no recentring holds both ends. It is listed in signoff/pending. The whole IP was not run at these crossings, so a ramp that starts with VDDA at 2.3 V is judged only by the headroom budget (the buffer needs 1.91 V at ss_cold). A dip to 2.0 V still trips HOLD, whose falling threshold is 2.20 V at worst.
+The first run, of the first four crossings, put the supply_good release threshold at 2.322 V (ff_hot_low) and 2.291 V (ff_cold_wcs), under the architecture's 2.4 V. The fast MOS corner alone lowered it by 170 mV from 2.517 V at tt, and wcs resistors took 71 mV more, while ss with bcs resistors raised it to 2.75 V. Two stacked MOS thresholds spread 0.46 V over the corners, so no recentring held both ends, and the cell was given a second detector referred to VBG (section 40). The whole IP was not run at the crossings, as the architecture asks only for the blocks' shortest benches there. A dip to 2.0 V still trips HOLD, whose falling threshold is 2.20 V at worst.
+
+## 34. No noise runs in the model bench
+
+ngspice stopped every .noise run of the first model deck, because the VBG source named as the noise input had no AC value. The model deck now gives VBG `ac 1`, as the noise bench does. The figures are output noise, so the value only names the input.
+
+## 35. Model offset read on a moving load
+
+With VSOFT forced down at 0.21 V/us, VREFB lags its changing load by about 0.15 mV at tt. An offset fitted along that ramp came out at -0.17 mV against +0.01 mV held steady, and the model sat 0.19 mV low at every code. VOS and ROUT are now read from the two steady holds of the code-0 sweep, at 0.85 V and 0 V, and the agreement went to 0.06 mV.
+
+## 36. RS fitted with the ramp's end rows
+
+The first and last rows of a forcing ramp carry no capacitor current. With them in the fit, RS came out at 10.18 kohm instead of 10.20 kohm and the agreement was 0.69 mV. The fit now leaves those rows out.
+
+## 37. Settling fit at ff_hot
+
+The 100 ns print step left only two rows between 50% and 4% of the step at ff_hot, and the fit stopped. A pulse source of 50 periods now places a time point every 5 ns for 0.5 us after the step into CODE = 24. An earlier fit also read the final value past the next code edge and fitted down to 2%, which took in the slower last percent of the step and gave 0.44 us instead of 0.12 us. The final value is now read 50 ns before the next change, and the fit stops at 4%.
+
+## 38. Operating point of the model bench with mismatch
+
+Started with RUN and RELEASE low, two seeds of three at ss_cold found the model bench's operating point only through ngspice's transient fallback. Started in the DONE state, the operating point converged by gmin stepping in every seed tried (three at ss_cold, and the three corners without mismatch), so the model's transient starts in DONE and enables the sink at 2 us. This is the symptom of section 31, and the same start was not tried in the steps bench.
+
+## 39. VSOFT noise at CODE = 50
+
+The noise bench gives 152.7 to 159.1 uV from 1 Hz to 1 MHz at CODE = 50 over the three corners, against the 100 uV stretch row, while the DONE state stays at 51.1 uV or less. The per-device contributions of .noise at tt put the bias path that feeds the four reference units first (the IREF copy XMF1, the PMOS diode XQD1 and XQD2, the reference XMR1 and XMR2, the IDAC copies XQI1 to XQI4 and RZ), with the reference units themselves. The DAC copies that noise to the code's units at CODE/4. Three attempts were run on copies of the bias cell, and none was adopted.
+
+| Attempt | Change to bias | CODE = 50 noise at tt |
+|---|---|---|
+| none | this revision | 156.9 uV |
+| 1 | IREF copy and PMOS diode four times wider (6.4 uA), IDAC unchanged | 133.1 uV |
+| 2 | every 2u/8u mirror unit on IREF and VBP, and the DUMP follower's tail, at 2u/24u | 115.7 uV |
+| 3 | 1 and 2 together | 111.4 uV (105.7 at ss_cold, 116.9 at ff_hot) |
+
+Attempt 3 kept the sink's settling inside START (1.57 us at tt and 1.85 us at ss_cold in the dac_dynamic block bench, against 1.70 and 2.04 us now) and cost 4.8 uA after the ramp, but it still missed the row. Ranked again after it, the four reference units lead, then XMR1 and XMR2, RZ and the IDAC copies, so what is left is mostly the reference units' own noise. Four units of gm near 24 uS set VBN, and CODE = 50 units copy its noise at 12.5 times their current. Taken with the long-channel thermal factor of 2/3, that is about 13 pA/sqrt(Hz), or 130 nV/sqrt(Hz) through RS, and up to the 1.1 MHz pole of RS and the VSOFT capacitance about 117 uV. This hand figure is above the simulated total, so the factor is lower in the units' moderate inversion, but it shows that the reference units alone hold the figure near the row. The VBN loop must settle the sink within one 2.5 us clock, so it cannot filter below about 1 MHz, which is the band of the row. Only more reference units (a new drawn core and more IDAC current) or a filter switched in after START (a new control) would reach 100 uV, both architecture changes. The row gates nothing and is printed with 157 uV.
+
+## 40. Supply-good threshold referred to VBG
+
+supply_good released HOLD at 2.29 to 2.35 V at the ff crossings of section 33. The cell now also divides VDDA by 30 rppd segments of 0.5u/800u (12.5 Mohm) and compares the 14/30 tap with VBG in a PMOS pair fed from the coarse detector's diode, and GOOD is the NOR of the coarse, VDDD and fine outputs. While HOLD is high an NMOS shorts the bottom segment, so the fine detector releases at 2.70 V and falls at 2.55 V at every corner and crossing, and the coarse one leads only at ss with bcs passives (2.75 V). The cell draws 1.92 uA at tt.
+
+The review of the change (design review, findings DR-17 to DR-22) stopped the whole-IP startup at ff_hot on a too small timestep as HOLD was released. Estimated wire loads on the new nodes let that run through. The block bench with mismatch still stopped now and then at a trip, so 80 seeds each at tt and ff_cold_wcs were run on variants of the cell, outside CI. The old cell stopped in none of the four seeds that stopped the first variant, and in one tt seed of 360 in the review's runs.
+
+| Variant | Runs | Stopped |
+|---|---|---|
+| wire loads on XF, S, FD and T, 96 fF on S | 80 | 4 |
+| as above without the capacitor on S | 80 | 1 |
+| loads on the NOR's inner nodes too, no capacitor | 80 | 2 |
+| loads on the NOR's inner nodes too, with the capacitor | 80 | 0 |
+| the same, seeds 41 to 80 at tt, ss_cold, ff_hot and ff_cold_wcs | 160 | 4 |
+| inverters between XF and the NOR | 240 | 8 |
+
+The cell keeps the fourth variant. The stops fall where VDDA or VDDD crosses a trip, with ngspice naming VDDA, and they change from seed to seed, so they were not traced to one device. No CI bench holds supply_good with mismatch, and the whole-IP startup and dip benches of the CI run ran the cell at the three corners without mismatch.
