@@ -35,7 +35,7 @@ XSW    VDDA VSS VBC VBP D0 D1 D2 D3 D4 D5 D6 B0 B1 B2 B3 B4 B5 B6
 * Power good and supply good
 * ----------------------------------------------------------------------------
 XCMP   VDDA VSS VSOFT VPG VPGL ICMP RUN PGOOD         pgood_comp
-XSG    VDDA VDDD VSS VBG HOLD SGOOD_D                 supply_good
+XSG    VDDA VDDD VSS HOLD SGOOD_D                     supply_good
 
 * ----------------------------------------------------------------------------
 * Level shifters, VDDD to VDDA

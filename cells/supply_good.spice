@@ -2,7 +2,7 @@
 * supply_good.spice  supply monitor holding the analog controls
 * ==========================================================================
 
-.subckt supply_good VDDA VDDD VSS VBG HOLD SGOOD_D
+.subckt supply_good VDDA VDDD VSS HOLD SGOOD_D
 
 * ---------------------------------------------------------------------------
 * VDDA sense
@@ -56,62 +56,6 @@ XMM1  X    P VDDA VDDA sg13_hv_pmos w=1u l=50u
 XMM2  X    P VDDA VDDA sg13_hv_pmos w=1u l=50u
 
 * ---------------------------------------------------------------------------
-* Fine VDDA sense against VBG
-* ---------------------------------------------------------------------------
-
-* The coarse detector above spreads 0.46 V over the corners, so HOLD also
-* waits until S = 14/30 VDDA passes VBG. GOOD needs both, so the release
-* threshold is the higher of the two, near 2.70 V wherever the fine one
-* leads. With VBG absent the coarse detector still holds HOLD to 2.29 V.
-
-* 12.5 Mohm, 0.26 uA at 3.3 V
-XF30  VDDA F29   VSS rppd w=0.5u l=800u
-XF29  F29  F28   VSS rppd w=0.5u l=800u
-XF28  F28  F27   VSS rppd w=0.5u l=800u
-XF27  F27  F26   VSS rppd w=0.5u l=800u
-XF26  F26  F25   VSS rppd w=0.5u l=800u
-XF25  F25  F24   VSS rppd w=0.5u l=800u
-XF24  F24  F23   VSS rppd w=0.5u l=800u
-XF23  F23  F22   VSS rppd w=0.5u l=800u
-XF22  F22  F21   VSS rppd w=0.5u l=800u
-XF21  F21  F20   VSS rppd w=0.5u l=800u
-XF20  F20  F19   VSS rppd w=0.5u l=800u
-XF19  F19  F18   VSS rppd w=0.5u l=800u
-XF18  F18  F17   VSS rppd w=0.5u l=800u
-XF17  F17  F16   VSS rppd w=0.5u l=800u
-XF16  F16  F15   VSS rppd w=0.5u l=800u
-XF15  F15  S     VSS rppd w=0.5u l=800u
-XF14  S    F13   VSS rppd w=0.5u l=800u
-XF13  F13  F12   VSS rppd w=0.5u l=800u
-XF12  F12  F11   VSS rppd w=0.5u l=800u
-XF11  F11  F10   VSS rppd w=0.5u l=800u
-XF10  F10  F9    VSS rppd w=0.5u l=800u
-XF9   F9   F8    VSS rppd w=0.5u l=800u
-XF8   F8   F7    VSS rppd w=0.5u l=800u
-XF7   F7   F6    VSS rppd w=0.5u l=800u
-XF6   F6   F5    VSS rppd w=0.5u l=800u
-XF5   F5   F4    VSS rppd w=0.5u l=800u
-XF4   F4   F3    VSS rppd w=0.5u l=800u
-XF3   F3   F2    VSS rppd w=0.5u l=800u
-XF2   F2   F1    VSS rppd w=0.5u l=800u
-XF1   F1   VSS   VSS rppd w=0.5u l=800u
-
-* Hysteresis: the bottom segment is shorted while HOLD is high, so S is
-* 13/29 VDDA rising (2.68 V) and 14/30 VDDA falling (2.57 V). CS slows the
-* step of S when HOLD switches. Without it, and without the loads on the
-* NOR's inner nodes, more mismatch runs stopped on a too small timestep
-* at the trips (design notes, section 40).
-XMFH  F1   HOLD VSS  VSS  sg13_hv_nmos w=1u l=0.45u
-XCS   S    VSS            cap_cmim w=8u l=8u
-
-* comparator, XF high while S is below VBG
-XMFT  T    P    VDDA VDDA sg13_hv_pmos w=1u l=50u      ; 0.14 uA tail from P
-XMF1  XF   S    T    VDDA sg13_hv_pmos w=4u l=4u
-XMF2  FD   VBG  T    VDDA sg13_hv_pmos w=4u l=4u
-XMF3  FD   FD   VSS  VSS  sg13_hv_nmos w=2u l=8u
-XMF4  XF   FD   VSS  VSS  sg13_hv_nmos w=2u l=8u
-
-* ---------------------------------------------------------------------------
 * VDDD sense
 * ---------------------------------------------------------------------------
 
@@ -122,15 +66,12 @@ XMV   DN VDDD VSS VSS sg13_hv_nmos w=1u l=20u          ; trips near 0.85 V
 * Output
 * ---------------------------------------------------------------------------
 
-* GOOD = NOR(X, DN, XF). X and DN sit at VDDA while VDDA is low, and the
-* weak PMOS keep GOOD low, so HOLD follows VDDA from 0.2 to 0.75 V. XF is
-* undefined until the fine tail conducts, and X holds GOOD low meanwhile.
-XMO0  NOR0 XF VDDA VDDA sg13_hv_pmos w=1u l=2u
-XMO1  NOR1 X  NOR0 VDDA sg13_hv_pmos w=1u l=2u
+* GOOD = NOR(X, DN). X and DN sit at VDDA while VDDA is low, and the
+* weak PMOS keep GOOD low, so HOLD follows VDDA from 0.2 to 0.75 V.
+XMO1  NOR1 X  VDDA VDDA sg13_hv_pmos w=1u l=2u
 XMO2  GOOD DN NOR1 VDDA sg13_hv_pmos w=1u l=2u
 XMO3  GOOD X  VSS  VSS  sg13_hv_nmos w=2u l=0.45u
 XMO4  GOOD DN VSS  VSS  sg13_hv_nmos w=2u l=0.45u
-XMO13 GOOD XF VSS  VSS  sg13_hv_nmos w=2u l=0.45u
 
 * HOLD driver for ten level shifters
 XMO5  HOLD GOOD VDDA VDDA sg13_hv_pmos w=2u l=0.45u
@@ -151,11 +92,5 @@ XMO12 SGOOD_D HOLD  VSS  VSS  sg13_hv_nmos w=0.5u l=0.45u
 XWX    X    VSS cparasitic c=5f
 XWDN   DN   VSS cparasitic c=5f
 XWGOOD GOOD VSS cparasitic c=5f
-XWXF   XF   VSS cparasitic c=5f
-XWFD   FD   VSS cparasitic c=5f
-XWT    T    VSS cparasitic c=5f
-XWS    S    VSS cparasitic c=5f
-XWN0   NOR0 VSS cparasitic c=5f
-XWN1   NOR1 VSS cparasitic c=5f
 
 .ends supply_good

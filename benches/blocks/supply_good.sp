@@ -22,11 +22,7 @@ RD   vdddsrc vddd 0.5
 EH   half  0 vdda 0 0.5
 ET   track 0 vdda 0 0.9
 
-* VBG follows VDDA at power-up, as in the whole-IP benches
-BVBG vbg_s 0 V = min(1.2, max(0, V(vdda) - 0.3))
-RVBG vbg_s vbg 100
-
-XDUT vdda vddd 0 vbg hold sgood_d supply_good
+XDUT vdda vddd 0 hold sgood_d supply_good
 CH   hold 0 200f
 CS   sgood_d 0 10f
 

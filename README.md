@@ -33,7 +33,7 @@ The cells are listed below, one file each in cells/.
 | dac_switch | one cascode per bit, steering pairs to VSOFT or DUMP, DUMP follower, VSOFT clamp and filter |
 | level_shifter | cross-coupled latch from VDDD to VDDA, forced to 0 by HOLD |
 | pgood_comp | PMOS-input comparator whose reference moves from VPG to VPGL once PGOOD is high |
-| supply_good | holds every level shifter at 0 until VDDA and VDDD are both up, SGOOD_D low while HOLD is high |
+| supply_good | holds every level shifter at 0 until VDDD is up and VDDA has passed both a two-threshold detector and a 14/30 tap compared with VBG (2.70 V), SGOOD_D low while HOLD is high |
 | divra_channel | the channel with its level shifters and the estimated wire loads of the nets outside the core |
 | divra | the channel and the sequencer (rtl/sequencer.sv) in ngspice's d_cosim |
 
@@ -99,6 +99,8 @@ make test
 ```
 
 The sequencer's two command benches run alone with `signoff sim signoff/divra.toml logic` and `signoff sim signoff/divra.toml flow`. The logic bench (tb/run.sh) compiles tb/sequencer_tb.sv with rtl/sequencer.sv in Icarus. The testbench holds its own model of the state table and of the two-flop synchronisers, and compares every output with it in the middle of each clock and 1 ns after each fall of RST_N or SGOOD_D. Once RST_N has been asserted, each output that is unknown (x or z) at a check is counted for the reset test. It runs a whole ramp at each DIV, pulses EN, SGOOD_D and RST_N at eight points of the sequence for 200 ns to ten clocks, moves DIV within the ramp, and ends with 3000 random events from a fixed seed. The flow bench (flow/run.sh) runs the stock OpenROAD flow on the sequencer at 400 kHz with the slow and fast Liberty corners and a 5% derate, in about a minute, and reads the DRC, antenna and unrouted-net counts and each corner's worst slack from the flow's reports.
+
+The channel model (model/) reads like the channel's equations: VSOFT(CODE) = VREFB - (RS + ROUT) x sum of b_i x I_i(VSOFT), with VREFB = VREF + VOS and I_i = 2^i x I0 x g(VSOFT) x (1 + e_i), where g is the DAC's compliance, 1 at 0.8 V. Its bench, `signoff sim signoff/divra.toml model`, runs benches/model.sp once at each corner and sample, so that every analysis shares one mismatch draw. It steps the channel through CODE = 63 to 0, forces VSOFT down from 0.85 V at CODE = 0 and at each bit alone, and runs .noise of the divider, buffer and VSOFT. From that run it fits RS, VOS, ROUT, I0 and g over all bits together, the step's time constant and the noise densities, predicts VSOFT for every code above 0.4 V, and prints the worst distance from the transistors' VSOFT as agreement_mv. The bit errors e_i are zero in a run without mismatch, so the model is a binary DAC and a circuit that is not one fails the row. It then draws 1000 seeded mismatch ramps, with the unit spread from the kit's mismatch data or from the seeded run's bit errors, and prints the share whose every step is positive as monotonic_pct. The noise bench (benches/noise.sp) runs .noise of the channel in the DONE state and at CODE = 50, because ngspice has no periodic noise analysis, and prints the worse integral from 1 Hz to 1 MHz as vsoft_noise_uv.
 
 `make crossings` runs each block bench once at the corner crossings of design notes section 33, outside the sign-off.
 

@@ -223,3 +223,5 @@ The review of the change (design review, findings DR-17 to DR-22) stopped the wh
 | inverters between XF and the NOR | 240 | 8 |
 
 The cell keeps the fourth variant. The stops fall where VDDA or VDDD crosses a trip, with ngspice naming VDDA, and they change from seed to seed, so they were not traced to one device. No CI bench holds supply_good with mismatch, and the whole-IP startup and dip benches of the CI run ran the cell at the three corners without mismatch.
+
+The CI run of commit 8936fbd, with the fourth variant, stopped the startup bench with VDDA first at tt and ss_cold on a too small timestep at 1.065 ms, as VDDD came up and HOLD was released. The hysteresis was then taken from XF instead of HOLD, XF was made to pull GOOD down alone beside a two-input NOR, and 73 fF was put on XF, and the tt run still stopped at the same instant. Without the wire loads on the new nodes the three corners ran through that instant, but the review had seen that cell stop at ff_hot. With no variant shown to run the whole IP at every corner, supply_good was returned to the coarse detector alone, and its release threshold at the ff crossings stands in signoff/pending.
