@@ -33,7 +33,7 @@ The cells are listed below, one file each in cells/.
 | dac_switch | one cascode per bit, steering pairs to VSOFT or DUMP, DUMP follower, VSOFT clamp and filter |
 | level_shifter | cross-coupled latch from VDDD to VDDA, forced to 0 by HOLD |
 | pgood_comp | PMOS-input comparator whose reference moves from VPG to VPGL once PGOOD is high |
-| supply_good | holds every level shifter at 0 until VDDD is up and VDDA has passed both a two-threshold detector and a 14/30 tap compared with VBG (2.70 V), SGOOD_D low while HOLD is high |
+| supply_good | holds every level shifter at 0 until VDDA and VDDD are both up, SGOOD_D low while HOLD is high |
 | divra_channel | the channel with its level shifters and the estimated wire loads of the nets outside the core |
 | divra | the channel and the sequencer (rtl/sequencer.sv) in ngspice's d_cosim |
 

@@ -4,7 +4,7 @@ Divra ramps a regulator reference, VSOFT, from near 0 V to 0.8 V in 100 steps of
 
 ## 1. Function and pins
 
-The IP runs from a 3.0 to 3.6 V analog supply and a 1.08 to 1.32 V logic supply over -40 to 125 C. It takes its reference from a 1.2 V bandgap voltage and a 3.2 uA bias current, and its timing from a 400 kHz clock. A supply-good cell holds every analog control in its safe state until VDDD is up and VDDA has passed 2.70 V (2.75 V at worst over the corners and crossings), and raises HOLD again below 2.55 V, with at least 100 mV of hysteresis. PGOOD rises once VSOFT passes 0.64 V, and DONE rises once the ramp has ended.
+The IP runs from a 3.0 to 3.6 V analog supply and a 1.08 to 1.32 V logic supply over -40 to 125 C. It takes its reference from a 1.2 V bandgap voltage and a 3.2 uA bias current, and its timing from a 400 kHz clock. A supply-good cell holds every analog control in its safe state until both supplies are up. PGOOD rises once VSOFT passes 0.64 V, and DONE rises once the ramp has ended.
 
 The pins are listed below, with the source and load that every testbench uses.
 
@@ -13,7 +13,7 @@ The pins are listed below, with the source and load that every testbench uses.
 | VDDA | supply | 3.0 to 3.6 V | analog supply | {vdd} behind 0.5 ohm |
 | VDDD | supply | 1.08 to 1.32 V | sequencer and level-shifter inputs | {vddd} behind 0.5 ohm |
 | VSS | ground | 0 V | common ground | |
-| VBG | input | 1.2 V, valid before VDDA reaches 2.3 V | bandgap voltage, divided to VREF, VPG and VPGL, and supply_good's reference | 1.2 V behind 100 ohm, following VDDA at power-up |
+| VBG | input | 1.2 V | bandgap voltage, divided to VREF, VPG and VPGL | 1.2 V behind 100 ohm, following VDDA at power-up |
 | IREF | input | 3.2 uA into the pin | bias reference | 10 Mohm output resistance |
 | CLK | input | VDDD | 400 kHz clock | 5 ns edges behind 1 kohm |
 | RST_N | input | VDDD | asynchronous reset, active low | 5 ns edges |
