@@ -284,3 +284,8 @@ Parts that the review tried to break and could not are listed below.
 The review did not run startup at tt or with VDDD first at ff_hot to the
 end, the dip bench at ff_hot, whole-IP runs with mismatch or at the
 crossings, or a slow or overshooting bandgap.
+
+The fixes of DR-17, DR-20 and DR-21 did not hold in CI: the whole-IP startup
+with VDDA first stopped at tt and ss_cold as VDDD came up. The fine detector
+was taken out again, and supply_good is the cell reviewed in section 3
+(design notes, section 40).
