@@ -134,7 +134,7 @@ The schematic's 11 by 12 array had no centre site, so bit 0, a single unit, coul
 
 ## 33. Crossings
 
-Each block's shortest bench was run once at the seven crossings below, outside CI, by `make crossings` (benches/blocks/crossings.py), with the DAC core as its schematic. The last three were added to the first four, and the table comes from one run of all seven on the cells of this revision, with the supply_good of section 40.
+Each block's shortest bench was run once at the seven crossings below, outside CI, by `make crossings` (benches/blocks/crossings.py), with the DAC core as its schematic. The last three were added to the first four. The table comes from one run of all seven on the cells of this revision, in which supply_good is the coarse detector alone, as section 40 explains.
 
 | Crossing | MOS | VDDA | VDDD | Temperature | Passives |
 |---|---|---|---|---|---|
@@ -146,7 +146,7 @@ Each block's shortest bench was run once at the seven crossings below, outside C
 | tt_wcs | tt | 3.3 V | 1.2 V | 27 C | wcs |
 | tt_bcs | tt | 3.3 V | 1.2 V | 27 C | bcs |
 
-The figures that a limit of the specification or the architecture judges are listed below. Every one is met. The supply_good current is a budget of the architecture at tt rather than a limit, and exceeds 2 uA at the two crossings with fast MOS and 3.6 V or bcs resistors.
+The figures that a limit of the specification or the architecture judges are listed below. Every one is met except the supply_good release threshold at the three ff crossings, which is listed in signoff/pending.
 
 | Bench | Figure | ss_hot_low | ff_hot_low | ss_cold_bcs | ff_cold_wcs | ff_cold_low | tt_wcs | tt_bcs | Limit |
 |---|---|---|---|---|---|---|---|---|---|
@@ -163,16 +163,16 @@ The figures that a limit of the specification or the architecture judges are lis
 | level_shifter | hold_ok | 1 | 1 | 1 | 1 | 1 | 1 | 1 | output held at 0 |
 | pgood_comp | rise_mv | 641.2 | 641.2 | 641.2 | 641.2 | 641.2 | 641.3 | 641.3 | 628 to 652 |
 | pgood_comp | transitions | 2.04 | 2.04 | 2.04 | 2.05 | 2.04 | 2.04 | 2.04 | no chatter |
-| supply_good | vth_rise_v | 2.704 | 2.704 | 2.752 | 2.707 | 2.701 | 2.706 | 2.702 | 2.4 to 2.9 |
-| supply_good | hyst_mv | 144 | 157 | 100 | 160 | 152 | 161 | 153 | at least 50 |
-| supply_good | iq_ua | 1.57 | 1.67 | 1.82 | 2.11 | 1.77 | 1.77 | 2.09 | 2 uA budget at tt |
+| supply_good | vth_rise_v | 2.693 | 2.322 | 2.752 | 2.291 | 2.350 | 2.443 | 2.605 | 2.4 to 2.9 (missed at ff) |
+| supply_good | hyst_mv | 133 | 120 | 100 | 86 | 87 | 101 | 110 | at least 50 |
+| supply_good | iq_ua | 1.15 | 1.24 | 1.34 | 1.59 | 1.32 | 1.33 | 1.56 | 2 uA budget at tt |
 | vref_buffer_ac | pm0_deg | 75.6 | 74.6 | 69.9 | 74.6 | 72.0 | 76.4 | 71.0 | at least 50 |
 | vref_buffer_ac | pm80_deg | 81.4 | 80.6 | 76.1 | 79.4 | 77.5 | 81.4 | 77.3 | at least 50 |
 | vref_buffer_ac | gbw_mhz | 8.43 | 8.55 | 14.41 | 12.62 | 13.54 | 10.22 | 11.88 | at least 5 |
 | vref_buffer_ac | psrr_db | 64.9 | 64.6 | 68.9 | 69.1 | 69.3 | 67.4 | 66.2 | at least 20 |
 | vref_buffer_tran | settle_error_mv | 0.001 | 0.001 | 0.000 | 0.000 | 0.000 | 0.001 | 0.001 | at most 1 |
 
-The first run, of the first four crossings, put the supply_good release threshold at 2.322 V (ff_hot_low) and 2.291 V (ff_cold_wcs), under the architecture's 2.4 V. The fast MOS corner alone lowered it by 170 mV from 2.517 V at tt, and wcs resistors took 71 mV more, while ss with bcs resistors raised it to 2.75 V. Two stacked MOS thresholds spread 0.46 V over the corners, so no recentring held both ends, and the cell was given a second detector referred to VBG (section 40). The whole IP was not run at the crossings, as the architecture asks only for the blocks' shortest benches there. A dip to 2.0 V still trips HOLD, whose falling threshold is 2.20 V at worst.
+The supply_good release threshold is 2.322 V (ff_hot_low), 2.291 V (ff_cold_wcs) and 2.350 V (ff_cold_low), under the architecture's 2.4 V. The fast MOS corner alone lowered it by 170 mV from 2.517 V at tt, and wcs resistors took 71 mV more, while ss with bcs resistors raised it to 2.75 V. Two stacked MOS thresholds spread 0.46 V over the corners, so no recentring held both ends. A second detector referred to VBG (section 40) held 2.70 to 2.75 V at every crossing but was taken out again. The whole IP was not run at the crossings, as the architecture asks only for the blocks' shortest benches there. A dip to 2.0 V still trips HOLD, whose falling threshold is 2.20 V at worst.
 
 ## 34. No noise runs in the model bench
 
