@@ -209,7 +209,7 @@ Attempt 3 kept the sink's settling inside START (1.57 us at tt and 1.85 us at ss
 
 ## 40. Supply-good threshold referred to VBG
 
-supply_good released HOLD at 2.29 to 2.35 V at the ff crossings of section 33. The cell now also divides VDDA by 30 rppd segments of 0.5u/800u (12.5 Mohm) and compares the 14/30 tap with VBG in a PMOS pair fed from the coarse detector's diode, and GOOD is the NOR of the coarse, VDDD and fine outputs. While HOLD is high an NMOS shorts the bottom segment, so the fine detector releases at 2.70 V and falls at 2.55 V at every corner and crossing, and the coarse one leads only at ss with bcs passives (2.75 V). The cell draws 1.92 uA at tt.
+supply_good released HOLD at 2.29 to 2.35 V at the ff crossings of section 33. A second detector was added that divided VDDA by 30 rppd segments of 0.5u/800u (12.5 Mohm) and compares the 14/30 tap with VBG in a PMOS pair fed from the coarse detector's diode, with GOOD the NOR of the coarse, VDDD and fine outputs. While HOLD was high an NMOS shorted the bottom segment, so the fine detector released at 2.70 V and fell at 2.55 V at every corner and crossing, and the coarse one led only at ss with bcs passives (2.75 V). That cell drew 1.92 uA at tt.
 
 The review of the change (design review, findings DR-17 to DR-22) stopped the whole-IP startup at ff_hot on a too small timestep as HOLD was released. Estimated wire loads on the new nodes let that run through. The block bench with mismatch still stopped now and then at a trip, so 80 seeds each at tt and ff_cold_wcs were run on variants of the cell, outside CI. The old cell stopped in none of the four seeds that stopped the first variant, and in one tt seed of 360 in the review's runs.
 
@@ -222,6 +222,6 @@ The review of the change (design review, findings DR-17 to DR-22) stopped the wh
 | the same, seeds 41 to 80 at tt, ss_cold, ff_hot and ff_cold_wcs | 160 | 4 |
 | inverters between XF and the NOR | 240 | 8 |
 
-The cell keeps the fourth variant. The stops fall where VDDA or VDDD crosses a trip, with ngspice naming VDDA, and they change from seed to seed, so they were not traced to one device. No CI bench holds supply_good with mismatch, and the whole-IP startup and dip benches of the CI run ran the cell at the three corners without mismatch.
+The fourth variant went into CI. The stops fall where VDDA or VDDD crosses a trip, with ngspice naming VDDA, and they change from seed to seed, so they were not traced to one device. No CI bench holds supply_good with mismatch.
 
 The CI run of commit 8936fbd, with the fourth variant, stopped the startup bench with VDDA first at tt and ss_cold on a too small timestep at 1.065 ms, as VDDD came up and HOLD was released. The hysteresis was then taken from XF instead of HOLD, XF was made to pull GOOD down alone beside a two-input NOR, and 73 fF was put on XF, and the tt run still stopped at the same instant. Without the wire loads on the new nodes the three corners ran through that instant, but the review had seen that cell stop at ff_hot. With no variant shown to run the whole IP at every corner, supply_good was returned to the coarse detector alone, and its release threshold at the ff crossings stands in signoff/pending.
