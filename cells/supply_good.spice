@@ -11,14 +11,16 @@
 * HOLD releases when VDDA exceeds the VSG of the diode plus the VGS at which
 * XMS sinks the mirror copy of the diode current. Both devices run near
 * their zero-temperature-coefficient density, so the threshold follows
-* process more than temperature. The rppd corner moves it by about 0.1 V,
-* so it is centred near 2.5 V.
+* process more than temperature. The MOS and rppd corners spread it by
+* 0.49 V, so it is centred at 2.65 V in the 2.4 to 2.9 V window, which
+* leaves 2.5 mV at ff_cold_wcs and 2.8 mV at ss_cold_bcs (design notes,
+* section 41).
 
 * PMOS diode, 0.55 uA at the threshold
-XMD1  P P VDDA VDDA sg13_hv_pmos w=1u l=50u           ; near ZTC density
-XMD2  P P VDDA VDDA sg13_hv_pmos w=1u l=50u
-XMD3  P P VDDA VDDA sg13_hv_pmos w=1u l=50u
-XMD4  P P VDDA VDDA sg13_hv_pmos w=1u l=50u
+XMD1  P P VDDA VDDA sg13_hv_pmos w=1u l=73u           ; near ZTC density, length sets the centre
+XMD2  P P VDDA VDDA sg13_hv_pmos w=1u l=73u
+XMD3  P P VDDA VDDA sg13_hv_pmos w=1u l=73u
+XMD4  P P VDDA VDDA sg13_hv_pmos w=1u l=73u
 
 * 2.1 Mohm, 8000 squares, 1.9 Mohm while not good
 XR1  P    R1   VSS rppd w=0.5u l=200u
@@ -49,17 +51,17 @@ XR20 R19  VSS  VSS rppd w=0.5u l=200u
 XMRH  R18 HOLD VSS VSS sg13_hv_nmos w=1u l=0.45u
 
 * sense NMOS, VGS = P
-XMS   X P VSS VSS sg13_hv_nmos w=1u l=37u             ; near ZTC at 0.3 uA
+XMS   X P VSS VSS sg13_hv_nmos w=2u l=78u             ; near ZTC at 0.3 uA, 2u wide for 0.6 mV of VT mismatch
 
 * half of the diode current
-XMM1  X    P VDDA VDDA sg13_hv_pmos w=1u l=50u
-XMM2  X    P VDDA VDDA sg13_hv_pmos w=1u l=50u
+XMM1  X    P VDDA VDDA sg13_hv_pmos w=1u l=73u
+XMM2  X    P VDDA VDDA sg13_hv_pmos w=1u l=73u
 
 * ---------------------------------------------------------------------------
 * VDDD sense
 * ---------------------------------------------------------------------------
 
-XMDL  DN P VDDA VDDA sg13_hv_pmos w=1u l=80u          ; 0.12 uA load
+XMDL  DN P VDDA VDDA sg13_hv_pmos w=1u l=117u         ; 0.12 uA load, 0.16 of the diode
 XMV   DN VDDD VSS VSS sg13_hv_nmos w=1u l=20u          ; trips near 0.85 V
 
 * ---------------------------------------------------------------------------

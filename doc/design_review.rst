@@ -288,4 +288,6 @@ crossings, or a slow or overshooting bandgap.
 The fixes of DR-17, DR-20 and DR-21 did not hold in CI: the whole-IP startup
 with VDDA first stopped at tt and ss_cold as VDDD came up. The fine detector
 was taken out again, and supply_good is the cell reviewed in section 3
-(design notes, section 40).
+(design notes, section 40). Its devices were then resized to centre the
+coarse threshold in the 2.4 to 2.9 V window (design notes, section 41). That
+is a change of sizes, not of topology, and was not reviewed again.

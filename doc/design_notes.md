@@ -134,7 +134,7 @@ The schematic's 11 by 12 array had no centre site, so bit 0, a single unit, coul
 
 ## 33. Crossings
 
-Each block's shortest bench was run once at the seven crossings below, outside CI, by `make crossings` (benches/blocks/crossings.py), with the DAC core as its schematic. The last three were added to the first four. The table comes from one run of all seven on the cells of this revision, in which supply_good is the coarse detector alone, as section 40 explains.
+Each block's shortest bench was run once at the seven crossings below, outside CI, by `make crossings` (benches/blocks/crossings.py), with the DAC core as its schematic. The last three were added to the first four. The table comes from one run of all seven on the cells of this revision, with supply_good resized as section 41 gives.
 
 | Crossing | MOS | VDDA | VDDD | Temperature | Passives |
 |---|---|---|---|---|---|
@@ -146,7 +146,7 @@ Each block's shortest bench was run once at the seven crossings below, outside C
 | tt_wcs | tt | 3.3 V | 1.2 V | 27 C | wcs |
 | tt_bcs | tt | 3.3 V | 1.2 V | 27 C | bcs |
 
-The figures that a limit of the specification or the architecture judges are listed below. Every one is met except the supply_good release threshold at the three ff crossings, which is listed in signoff/pending.
+The figures that a limit of the specification or the architecture judges are listed below. Every one is met.
 
 | Bench | Figure | ss_hot_low | ff_hot_low | ss_cold_bcs | ff_cold_wcs | ff_cold_low | tt_wcs | tt_bcs | Limit |
 |---|---|---|---|---|---|---|---|---|---|
@@ -163,16 +163,16 @@ The figures that a limit of the specification or the architecture judges are lis
 | level_shifter | hold_ok | 1 | 1 | 1 | 1 | 1 | 1 | 1 | output held at 0 |
 | pgood_comp | rise_mv | 641.2 | 641.2 | 641.2 | 641.2 | 641.2 | 641.3 | 641.3 | 628 to 652 |
 | pgood_comp | transitions | 2.04 | 2.04 | 2.04 | 2.05 | 2.04 | 2.04 | 2.04 | no chatter |
-| supply_good | vth_rise_v | 2.693 | 2.322 | 2.752 | 2.291 | 2.350 | 2.443 | 2.605 | 2.4 to 2.9 (missed at ff) |
-| supply_good | hyst_mv | 133 | 120 | 100 | 86 | 87 | 101 | 110 | at least 50 |
-| supply_good | iq_ua | 1.15 | 1.24 | 1.34 | 1.59 | 1.32 | 1.33 | 1.56 | 2 uA budget at tt |
+| supply_good | vth_rise_v | 2.894 | 2.498 | 2.897 | 2.402 | 2.468 | 2.584 | 2.768 | 2.4 to 2.9 |
+| supply_good | hyst_mv | 155 | 140 | 117 | 101 | 103 | 118 | 128 | at least 50 |
+| supply_good | iq_ua | 1.04 | 1.13 | 1.23 | 1.49 | 1.22 | 1.22 | 1.42 | 2 uA budget at tt |
 | vref_buffer_ac | pm0_deg | 75.6 | 74.6 | 69.9 | 74.6 | 72.0 | 76.4 | 71.0 | at least 50 |
 | vref_buffer_ac | pm80_deg | 81.4 | 80.6 | 76.1 | 79.4 | 77.5 | 81.4 | 77.3 | at least 50 |
 | vref_buffer_ac | gbw_mhz | 8.43 | 8.55 | 14.41 | 12.62 | 13.54 | 10.22 | 11.88 | at least 5 |
 | vref_buffer_ac | psrr_db | 64.9 | 64.6 | 68.9 | 69.1 | 69.3 | 67.4 | 66.2 | at least 20 |
 | vref_buffer_tran | settle_error_mv | 0.001 | 0.001 | 0.000 | 0.000 | 0.000 | 0.001 | 0.001 | at most 1 |
 
-The supply_good release threshold is 2.322 V (ff_hot_low), 2.291 V (ff_cold_wcs) and 2.350 V (ff_cold_low), under the architecture's 2.4 V. The fast MOS corner alone lowered it by 170 mV from 2.517 V at tt, and wcs resistors took 71 mV more, while ss with bcs resistors raised it to 2.75 V. Two stacked MOS thresholds spread 0.46 V over the corners, so no recentring held both ends. A second detector referred to VBG (section 40) held 2.70 to 2.75 V at every crossing but was taken out again. The whole IP was not run at the crossings, as the architecture asks only for the blocks' shortest benches there. A dip to 2.0 V still trips HOLD, whose falling threshold is 2.20 V at worst.
+The supply_good release threshold runs from 2.402 V (ff_cold_wcs) to 2.897 V (ss_cold_bcs), inside the 2.4 to 2.9 V of the architecture by 2.5 and 2.8 mV. The fast MOS corner and wcs resistors set the low end and ss with bcs resistors the high end: two stacked MOS thresholds spread 0.49 V over the crossings, so the window is met only when the cell is centred in it (section 41). A second detector referred to VBG (section 40) held 2.70 to 2.75 V at every crossing but was taken out again. The whole IP was not run at the crossings, as the architecture asks only for the blocks' shortest benches there. A dip to 2.0 V still trips HOLD, whose falling threshold is 2.30 V at the lowest (ff_cold_wcs).
 
 ## 34. No noise runs in the model bench
 
@@ -225,3 +225,18 @@ The review of the change (design review, findings DR-17 to DR-22) stopped the wh
 The fourth variant went into CI. The stops fall where VDDA or VDDD crosses a trip, with ngspice naming VDDA, and they change from seed to seed, so they were not traced to one device. No CI bench holds supply_good with mismatch.
 
 The CI run of commit 8936fbd, with the fourth variant, stopped the startup bench with VDDA first at tt and ss_cold on a too small timestep at 1.065 ms, as VDDD came up and HOLD was released. The hysteresis was then taken from XF instead of HOLD, XF was made to pull GOOD down alone beside a two-input NOR, and 73 fF was put on XF, and the tt run still stopped at the same instant. Without the wire loads on the new nodes the three corners ran through that instant, but the review had seen that cell stop at ff_hot. With no variant shown to run the whole IP at every corner, supply_good was returned to the coarse detector alone, and its release threshold at the ff crossings stands in signoff/pending.
+
+## 41. Supply-good threshold centred in its window
+
+With the VBG-referred detector out (section 40), the coarse detector still released HOLD at 2.29 V at ff_cold_wcs, under the architecture's 2.4 V, while ss_cold_bcs gave 2.75 V. Its own analysis said the two stacked MOS thresholds spread about 0.46 V, which fits the 0.5 V window only if the cell is centred. The supply_good block bench was run at the seven crossings and the three corners (tt, ss_cold, ff_hot) for each sizing below, outside CI.
+
+| Diode and mirror PMOS | Sense NMOS | Lowest release | Highest release | Spread |
+|---|---|---|---|---|
+| 1u/50u (before) | 1u/37u | 2.291 V (ff_cold_wcs) | 2.752 V (ss_cold_bcs) | 0.461 V |
+| 1u/50u | 1u/50u | 2.401 V (ff_cold_wcs) | 2.905 V (ss_hot_low) | 0.505 V |
+| 1u/71u | 1u/37u | 2.404 V (ff_cold_wcs) | 2.896 V (ss_cold_bcs) | 0.492 V |
+| 1u/73u | 2u/78u (this revision) | 2.402 V (ff_cold_wcs) | 2.897 V (ss_cold_bcs) | 0.495 V |
+
+Every longer device raised the threshold, and raised it about 1.3 times more at ss than at ff, so the spread grew with the shift. Wider devices or a larger diode moved the whole range and left the spread between 0.47 and 0.54 V, so the window holds only with a few millivolts at each end. The last row was taken: the sense NMOS is twice as wide, for half the VT mismatch of the 1u device, and the VDDD-sense load XMDL was lengthened to 117u so that it keeps 0.16 of the diode current and the VDDD trip stays at 0.70 to 0.93 V. With the kit's mismatch models, 20 seeds at ff_cold_wcs gave 2.4010 to 2.4046 V (standard deviation 1.3 mV) and 20 at ss_cold_bcs 2.8954 to 2.8996 V (1.5 mV). The margin at each end is therefore about two standard deviations of mismatch on top of the worst crossing, and a run with both at once may fall a few millivolts outside. No CI bench holds supply_good with mismatch.
+
+The threshold at tt went from 2.52 to 2.67 V and the cell's current from 1.43 to 1.32 uA. The startup bench with both supply orders met its rows at tt on the schematic (first step 114.6 mV, final 799.74 mV) before CI. The near-threshold dip of finding DR-14 (design review), which moved up with the falling threshold, was not run again on these sizes.
