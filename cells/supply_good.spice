@@ -61,7 +61,7 @@ XMM2  X    P VDDA VDDA sg13_hv_pmos w=1u l=73u
 * VDDD sense
 * ---------------------------------------------------------------------------
 
-XMDL  DN P VDDA VDDA sg13_hv_pmos w=1u l=117u         ; 0.12 uA load, 0.16 of the diode
+XMDL  DN P VDDA VDDA sg13_hv_pmos w=1u l=80u          ; 0.12 uA load
 XMV   DN VDDD VSS VSS sg13_hv_nmos w=1u l=20u          ; trips near 0.85 V
 
 * ---------------------------------------------------------------------------

@@ -134,7 +134,7 @@ The schematic's 11 by 12 array had no centre site, so bit 0, a single unit, coul
 
 ## 33. Crossings
 
-Each block's shortest bench was run once at the seven crossings below, outside CI, by `make crossings` (benches/blocks/crossings.py), with the DAC core as its schematic. The last three were added to the first four. The table comes from one run of all seven on the cells of this revision, with supply_good resized as section 41 gives.
+Each block's shortest bench was run once at the seven crossings below, outside CI, by `make crossings` (benches/blocks/crossings.py), with the DAC core as its schematic. The last three were added to the first four. The table comes from one run of all seven with supply_good as the first resized cell of section 41, whose XMDL was 117u long, and its supply_good rows from a run of the same bench at the seven crossings on the cell of this revision, whose thresholds differ by less than 1 mV.
 
 | Crossing | MOS | VDDA | VDDD | Temperature | Passives |
 |---|---|---|---|---|---|
@@ -163,9 +163,9 @@ The figures that a limit of the specification or the architecture judges are lis
 | level_shifter | hold_ok | 1 | 1 | 1 | 1 | 1 | 1 | 1 | output held at 0 |
 | pgood_comp | rise_mv | 641.2 | 641.2 | 641.2 | 641.2 | 641.2 | 641.3 | 641.3 | 628 to 652 |
 | pgood_comp | transitions | 2.04 | 2.04 | 2.04 | 2.05 | 2.04 | 2.04 | 2.04 | no chatter |
-| supply_good | vth_rise_v | 2.894 | 2.498 | 2.897 | 2.402 | 2.468 | 2.584 | 2.768 | 2.4 to 2.9 |
+| supply_good | vth_rise_v | 2.894 | 2.498 | 2.897 | 2.402 | 2.468 | 2.585 | 2.768 | 2.4 to 2.9 |
 | supply_good | hyst_mv | 155 | 140 | 117 | 101 | 103 | 118 | 128 | at least 50 |
-| supply_good | iq_ua | 1.04 | 1.13 | 1.23 | 1.49 | 1.22 | 1.22 | 1.42 | 2 uA budget at tt |
+| supply_good | iq_ua | 1.08 | 1.17 | 1.28 | 1.56 | 1.27 | 1.28 | 1.49 | 2 uA budget at tt |
 | vref_buffer_ac | pm0_deg | 75.6 | 74.6 | 69.9 | 74.6 | 72.0 | 76.4 | 71.0 | at least 50 |
 | vref_buffer_ac | pm80_deg | 81.4 | 80.6 | 76.1 | 79.4 | 77.5 | 81.4 | 77.3 | at least 50 |
 | vref_buffer_ac | gbw_mhz | 8.43 | 8.55 | 14.41 | 12.62 | 13.54 | 10.22 | 11.88 | at least 5 |
@@ -237,6 +237,8 @@ With the VBG-referred detector out (section 40), the coarse detector still relea
 | 1u/71u | 1u/37u | 2.404 V (ff_cold_wcs) | 2.896 V (ss_cold_bcs) | 0.492 V |
 | 1u/73u | 2u/78u (this revision) | 2.402 V (ff_cold_wcs) | 2.897 V (ss_cold_bcs) | 0.495 V |
 
-Every longer device raised the threshold, and raised it about 1.3 times more at ss than at ff, so the spread grew with the shift. Wider devices or a larger diode moved the whole range and left the spread between 0.47 and 0.54 V, so the window holds only with a few millivolts at each end. The last row was taken: the sense NMOS is twice as wide, for half the VT mismatch of the 1u device, and the VDDD-sense load XMDL was lengthened to 117u so that it keeps 0.16 of the diode current and the VDDD trip stays at 0.70 to 0.93 V. With the kit's mismatch models, 20 seeds at ff_cold_wcs gave 2.4010 to 2.4046 V (standard deviation 1.3 mV) and 20 at ss_cold_bcs 2.8954 to 2.8996 V (1.5 mV). The margin at each end is therefore about two standard deviations of mismatch on top of the worst crossing, and a run with both at once may fall a few millivolts outside. No CI bench holds supply_good with mismatch.
+Every longer device raised the threshold, and raised it about 1.3 times more at ss than at ff, so the spread grew with the shift. Wider devices or a larger diode moved the whole range and left the spread between 0.47 and 0.54 V, so the window holds only with a few millivolts at each end. The last row was taken: the sense NMOS is twice as wide, for half the VT mismatch of the 1u device. With the kit's mismatch models, 20 seeds at ff_cold_wcs gave 2.4011 to 2.4048 V (standard deviation 1.3 mV) and 20 at ss_cold_bcs 2.8955 to 2.8997 V (1.5 mV). The margin at each end is therefore about two standard deviations of mismatch on top of the worst crossing, and a run with both at once may fall a few millivolts outside. No CI bench holds supply_good with mismatch.
 
-The threshold at tt went from 2.52 to 2.67 V and the cell's current from 1.43 to 1.32 uA. The startup bench with both supply orders met its rows at tt on the schematic (first step 114.6 mV, final 799.74 mV) before CI. The near-threshold dip of finding DR-14 (design review), which moved up with the falling threshold, was not run again on these sizes.
+The threshold at tt went from 2.52 to 2.67 V and the cell's current from 1.43 to 1.37 uA. The VDDD trip is 0.77 to 0.98 V over the crossings, under the 1.08 V of VDDD's lowest supply.
+
+The first resized cell also lengthened the VDDD-sense load XMDL to 117u, to keep its 0.16 share of the diode current. The startup bench with both supply orders met its rows at tt (first step 114.6 mV, final 799.74 mV), but in the CI run of commit 38ab8c5 the startup with VDDD first stopped at ss_cold on a too small timestep at 301.6 us, with VDDA at 0.755 V, as HOLD rose from 0.3 to 0.5 V behind VDDA and GOOD fell from 0.3 V. Nothing in the cell or the level shifters jumped at that instant, and the same deck ran through 0.4 ms with the old cell, with XMDL back at 80u, with the sense NMOS at 1u/39u, and with the 1u/71u and 1u/37u sizing of the table, so the stop was traced to no device. XMDL was returned to 80u, the length that passed; its larger share of the diode current raised the VDDD trip by about 50 mV. The near-threshold dip of finding DR-14 (design review), which moved up with the falling threshold, was not run again on these sizes.
