@@ -39,7 +39,7 @@ The cells are listed below, one file each in cells/.
 
 ## 2. Results
 
-Every figure below was made by the CI run of commit 5428dee: `.ci/run`, which calls `make test`, on a clean clone with an empty HOME, on 8 cores, in 1413 s. `signoff run signoff/divra.toml` judges the channel at the three corners of the specification: tt (3.3 V, 27 C), ss_cold (3.0 V, -40 C, wcs passives) and ff_hot (3.6 V, 125 C, bcs passives). Rows marked with 20 seeds are the worst over 20 fixed-seed mismatch runs at each corner, and the others are the worst over the three corners. The worst value and the corner where it fell are given. Every bench that holds the DAC core simulates its extracted layout (capacitance only) and every other block as its schematic, while the pgood bench holds no core. The last row comes from signoff/dac_core.toml, whose run also passed DRC with zero errors and LVS, and caught both planted faults (a unit's drain moved to the next bit line, caught by LVS, and bit 3's steering gates swapped, caught by that row). VSOFT of the typical ramp from that run is shown below, plotted by measure/plot.py from the ramp bench at tt.
+Every figure below was made by the CI run of commit 430527e: `.ci/run`, which calls `make test`, on a clean clone with an empty HOME, on 8 cores, in 1388 s. `signoff run signoff/divra.toml` judges the channel at the three corners of the specification: tt (3.3 V, 27 C), ss_cold (3.0 V, -40 C, wcs passives) and ff_hot (3.6 V, 125 C, bcs passives). Rows marked with 20 seeds are the worst over 20 fixed-seed mismatch runs at each corner, and the others are the worst over the three corners. The worst value and the corner where it fell are given; the datasheet, doc/datasheet.md, gives each row at every corner. Every bench that holds the DAC core simulates its extracted layout (capacitance only) and every other block as its schematic, while the pgood bench holds no core. The model rows come from the channel model fitted to a run of the same circuit at each corner, and the logic and flow rows are judged once. Both configurations ended in SIGNOFF PASS. signoff/divra.toml caught its two planted faults (the prescaler restarting at one, caught by the logic bench, and the corner dummies of the drawn core dealt to bits 5 and 6, caught by the model bench). signoff/dac_core.toml, whose row is the last one below, passed DRC with zero errors and LVS, and caught its two (a unit's drain moved to the next bit line, caught by LVS, and bit 3's steering gates swapped, caught by its row). VSOFT of the typical ramp is shown below, plotted by measure/plot.py from the ramp bench at tt of `make ramp` on the same commit.
 
 ![VSOFT against time, ramp bench at tt](doc/ramp_tt.png)
 
@@ -47,12 +47,12 @@ Every figure below was made by the CI run of commit 5428dee: `.ci/run`, which ca
 |---|---|---|---|---|---|---|
 | Whole ramp, 100 steps of one clock | ramp | 247.5 to 252.5 us, tt | 250.1 us | tt | extracted core | met |
 | VSOFT at the end of the whole ramp | ramp | 790 to 810 mV | 799.7 mV | ff_hot | extracted core | met |
-| Step error 1 us after each edge, RELEASE to DONE | ramp | at most 1 mV | 0.1543 mV | ff_hot | extracted core | met |
+| Step error 1 us after each edge, RELEASE to DONE | ramp | at most 1 mV | 0.1542 mV | ff_hot | extracted core | met |
 | Overshoot at the end of the ramp | ramp | at most 2 mV | 0.3514 mV | ff_hot | extracted core | met |
-| Quiescent current after the ramp | ramp | at most 80 uA, tt | 42.18 uA | tt | extracted core | met |
+| Quiescent current after the ramp | ramp | at most 80 uA, tt | 42.12 uA | tt | extracted core | met |
 | Glitch within 1 us of each edge, START to DONE (own row) | ramp | at most 8 mV | 5.882 mV | ff_hot | extracted core | met |
 | Undershoot after the last step (own row) | ramp | at most 2 mV | 0.519 mV | ff_hot | extracted core | met |
-| Rising edges of PGOOD in one ramp (own row) | ramp | exactly 1 | 1 | tt | extracted core | met |
+| Rising edges of PGOOD in one ramp (own row) | ramp | exactly 1 | 1 | every corner | extracted core | met |
 | VSOFT at PGOOD's rise in the ramp (own row) | ramp | 628 to 652 mV | 646.2 mV | tt | extracted core | met |
 | Final VSOFT, 20 seeds | steps | 790 to 810 mV | 797.5 mV | ff_hot | extracted core | met |
 | Smallest step above 0.4 V, 20 seeds | steps | at least 4 mV | 6.705 mV | ff_hot | extracted core | met |
@@ -64,17 +64,22 @@ Every figure below was made by the CI run of commit 5428dee: `.ci/run`, which ca
 | Buffer phase margin, CODE 0 and 100 | stability | at least 50 deg | 73.25 deg | ff_hot | extracted core | met |
 | Buffer unity-gain frequency (own row) | stability | at least 5 MHz | 8.625 MHz | ff_hot | extracted core | met |
 | VBN helper phase margin (own row) | stability | at least 50 deg | 66.82 deg | ss_cold | extracted core | met |
-| VSOFT at the first code after power-up | startup | at most 300 mV | 147.6 mV | ff_hot | extracted core | met |
+| VSOFT at the first code after power-up | startup | at most 300 mV | 146.4 mV | ff_hot | extracted core | met |
 | VSOFT after the ramp, after power-up | startup | 790 to 810 mV | 799.7 mV | ff_hot | extracted core | met |
-| Rise of VSOFT within a clock of a VDDA dip (own row) | dip | at most 12 mV | 0 mV | tt | extracted core | met |
-| Clocks of the ramp after a dip, RELEASE to DONE (own row) | dip | exactly 101 | 101 | tt | extracted core | met |
+| Rise of VSOFT within a clock of a VDDA dip (own row) | dip | at most 12 mV | 0 mV | every corner | extracted core | met |
+| Clocks of the ramp after a dip, RELEASE to DONE (own row) | dip | exactly 101 | 101 | every corner | extracted core | met |
 | VSOFT after the ramp that follows a dip (own row) | dip | 790 to 810 mV | 799.7 mV | ff_hot | extracted core | met |
+| Model against transistors, every code above 0.4 V | model | at most 2 mV | 0.0593 mV | tt | model of the extracted core | met |
+| Sequencer testbench failures | logic | 0 | 0 | once | RTL in Icarus | met |
+| Unknown outputs after reset | logic | 0 | 0 | once | RTL in Icarus | met |
+| DRC, antenna and unrouted nets of the sequencer | flow | 0 | 0 | once | stock OpenROAD flow | met |
+| Worst slack, slow corner, 5% derate | flow | at least 0 ns | 0.2773 ns | once | stock OpenROAD flow | met |
+| Worst slack, fast corner, 5% derate | flow | at least 0 ns | 0.1162 ns | once | stock OpenROAD flow | met |
+| Monotonic model ramps, 3 seeded runs of 1000, stretch | model | at least 99% | 100% | tt | model of the extracted core | met |
+| Integrated VSOFT noise, 1 Hz to 1 MHz, stretch | noise | at most 100 uV | 159.1 uV | ff_hot | extracted core | missed |
 | Largest step, drawn core's own configuration | steps | at most 12 mV | 8.636 mV | ss_cold | extracted core | met |
-| Model against transistors | model | at most 2 mV | | | extracted core | built, not yet run in CI |
-| Sequencer testbench and reset test | logic | no failure, no unknown | | | | built, not yet run in CI |
-| Sequencer flow, violations and slack | flow | none, no negative slack | | | | built, not yet run in CI |
 
-The two stretch rows (monotonic ramps in the model's Monte Carlo seeds, and integrated VSOFT noise) gate nothing. The model bench, built after that run, gives the first, and the second waits for the noise bench. `signoff run signoff/divra.toml` therefore ends in SIGNOFF OPEN, and signoff/dac_core.toml in SIGNOFF PASS. Everything still open is listed, with its reason, in signoff/pending, which CI prints.
+The two stretch rows gate nothing. The noise row is missed at CODE = 50, where the four reference units and the bias path that feeds them set the noise; three attempts on the bias cell reached 111.4 uV at best (design notes, section 39). It stands, with that reason, in signoff/pending, which CI prints together with the finds in documents that this project does not edit. The longest benches of that run took 989 s (startup, at ss_cold), 574 s (dip), 409 s (ramp) and 123 s (flow), about 190 process-minutes in all, so on 2 cores CI is expected to take about 100 minutes.
 
 ## 3. Layout of the DAC core
 

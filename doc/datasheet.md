@@ -4,7 +4,7 @@ Divra ramps a regulator reference, VSOFT, from near 0 V to 0.8 V in 100 steps of
 
 ## 1. Function and pins
 
-The IP runs from a 3.0 to 3.6 V analog supply and a 1.08 to 1.32 V logic supply over -40 to 125 C. It takes its reference from a 1.2 V bandgap voltage and a 3.2 uA bias current, and its timing from a 400 kHz clock. A supply-good cell holds every analog control in its safe state until both supplies are up. PGOOD rises once VSOFT passes 0.64 V, and DONE rises once the ramp has ended.
+The IP runs from a 3.0 to 3.6 V analog supply and a 1.08 to 1.32 V logic supply over -40 to 125 C. It takes its reference from a 1.2 V bandgap voltage and a 3.2 uA bias current, and its timing from a 400 kHz clock. A supply-good cell holds every analog control in its safe state until both supplies are up: it releases once VDDA is above a threshold of 2.40 to 2.90 V, with at least 100 mV of hysteresis, and VDDD above 0.77 to 0.98 V (block bench at seven corner crossings, design notes, section 41). PGOOD rises once VSOFT passes 0.64 V, and DONE rises once the ramp has ended.
 
 The pins are listed below, with the source and load that every testbench uses.
 
@@ -54,55 +54,76 @@ Every row is judged by `signoff run signoff/divra.toml` at the three corners bel
 
 ### 3.2 Characteristics
 
-The table holds every row of the locked specification and the project's own rows of signoff/divra.toml. Unless the run column says otherwise, a figure comes from the CI run of commit 5428dee (`.ci/run`, which runs `make test`), whose README table gives each row's worst figure and the corner where it fell. That figure stands under its corner, and the other corners of such a row are left blank, to be filled from the final CI run. Rows marked with 20 seeds are the worst of 20 fixed-seed mismatch runs at each corner. "Extracted core" means the DAC core's extracted layout (capacitance only) with every other block as its schematic. The noise figures come from `signoff sim signoff/divra.toml noise --corner CORNER --samples 0`, one run for each corner, on the same circuit.
+The table holds every row of the locked specification and the project's own rows of signoff/divra.toml, with the worst figure of each row at each corner. Every figure comes from the CI run of commit 430527e (`.ci/run`, which runs `make test`, on a clean clone with an empty HOME, on 8 cores, in 1388 s), read from its build/signoff/divra/spec/values.csv. Rows marked with 20 seeds are the worst of 20 fixed-seed mismatch runs at each corner. "Extracted core" means the DAC core's extracted layout (capacitance only) with every other block as its schematic; the pgood bench holds no core. The model rows come from the channel model fitted to a run of the same circuit at each corner. The logic and flow rows are judged once ("not judged" at the other corners), as are the iq and ramp_typical rows, which the specification sets at tt, and the monotonic row, which judges three seeded model runs at tt.
 
 | Parameter (row) | Limit | tt | ss_cold | ff_hot | Simulated | Run |
 |---|---|---|---|---|---|---|
-| Final VSOFT, 20 seeds (final_vsoft) | 790 to 810 mV | | | 797.5 mV | extracted core | CI 5428dee |
-| Smallest step above 0.4 V, 20 seeds (step_min) | at least 4 mV | | | 6.705 mV | extracted core | CI 5428dee |
-| Largest step above 0.4 V, 20 seeds (step_max) | at most 12 mV | | 9.793 mV | | extracted core | CI 5428dee |
-| VSOFT at the first code, 20 seeds (first_code) | at most 300 mV | | | 145.2 mV | extracted core | CI 5428dee |
-| Rising PGOOD trip, 20 seeds (pgood_rise) | 628 to 652 mV | 642.7 mV | | | schematic | CI 5428dee |
-| Step error 1 us after each clock edge (settling) | at most 1 mV | | | 0.1543 mV | extracted core | CI 5428dee |
-| Overshoot at the end of the ramp (overshoot) | at most 2 mV | | | 0.3514 mV | extracted core | CI 5428dee |
-| Rejection of 400 kHz VDDA ripple after the ramp (psrr) | at least 20 dB | | | 63.21 dB | extracted core | CI 5428dee |
-| Quiescent current after the ramp (iq) | at most 80 uA | 42.18 uA | not judged | not judged | extracted core | CI 5428dee |
-| Whole ramp, 100 steps of one clock (ramp_typical) | 247.5 to 252.5 us | 250.1 us | not judged | not judged | extracted core | CI 5428dee |
-| VSOFT at the end of the whole ramp (ramp_landing) | 790 to 810 mV | | | 799.7 mV | extracted core | CI 5428dee |
-| Buffer phase margin, CODE = 0 and 100 (phase_margin) | at least 50 deg | | | 73.25 deg | extracted core | CI 5428dee |
-| VSOFT at the first code after power-up (startup_sink) | at most 300 mV | | | 147.6 mV | extracted core | CI 5428dee |
-| VSOFT after the ramp, after power-up (startup_final) | 790 to 810 mV | | | 799.7 mV | extracted core | CI 5428dee |
-| Model against transistors (model_agreement) | at most 2 mV | to be filled | to be filled | to be filled | model | to be filled |
-| Sequencer testbench failures (logic_failures) | 0 | to be filled | not judged | not judged | logic | to be filled |
-| Unknown outputs after reset (logic_unknown) | 0 | to be filled | not judged | not judged | logic | to be filled |
-| Routing and antenna violations (flow_violations) | 0 | to be filled | not judged | not judged | flow | to be filled |
-| Worst slack, slow corner, 5% derate (flow_slack_slow) | at least 0 ns | to be filled | not judged | not judged | flow | to be filled |
-| Worst slack, fast corner, 5% derate (flow_slack_fast) | at least 0 ns | to be filled | not judged | not judged | flow | to be filled |
-| Monotonic ramps of the model, stretch (monotonic_yield) | at least 99% | to be filled | to be filled | to be filled | model | to be filled |
-| Integrated VSOFT noise, 1 Hz to 1 MHz, stretch (noise) | at most 100 uV | 157.0 uV | 152.7 uV | 159.1 uV | extracted core | noise runs |
-| VBN helper phase margin (helper_phase_margin) | at least 50 deg | | 66.82 deg | | extracted core | CI 5428dee |
-| DAC compliance (dac_compliance) | at most 400 mV | | | 261.3 mV | extracted core | CI 5428dee |
-| Buffer unity-gain frequency (buffer_bandwidth) | at least 5 MHz | | | 8.625 MHz | extracted core | CI 5428dee |
-| Glitch within 1 us of each edge, START to DONE (glitch) | at most 8 mV | | | 5.882 mV | extracted core | CI 5428dee |
-| Undershoot after the last step (undershoot) | at most 2 mV | | | 0.519 mV | extracted core | CI 5428dee |
-| Rising edges of PGOOD in one ramp (pgood_rises) | exactly 1 | 1 | | | extracted core | CI 5428dee |
-| VSOFT at PGOOD's rise in the ramp (pgood_in_ramp) | 628 to 652 mV | 646.2 mV | | | extracted core | CI 5428dee |
-| Rise of VSOFT within a clock of a VDDA dip (dip_rise) | at most 12 mV | 0 mV | | | extracted core | CI 5428dee |
-| Clocks from RELEASE to DONE after a dip (dip_restart) | exactly 101 | 101 | | | extracted core | CI 5428dee |
-| VSOFT after the ramp that follows a dip (dip_final) | 790 to 810 mV | | | 799.7 mV | extracted core | CI 5428dee |
+| Final VSOFT, 20 seeds (final_vsoft) | 790 to 810 mV | 797.6 mV | 797.7 mV | 797.5 mV | extracted core | CI 430527e |
+| Smallest step above 0.4 V, 20 seeds (step_min) | at least 4 mV | 7.034 mV | 7.393 mV | 6.705 mV | extracted core | CI 430527e |
+| Largest step above 0.4 V, 20 seeds (step_max) | at most 12 mV | 9.023 mV | 9.793 mV | 8.262 mV | extracted core | CI 430527e |
+| VSOFT at the first code, 20 seeds (first_code) | at most 300 mV | 115.5 mV | 95.26 mV | 145.2 mV | extracted core | CI 430527e |
+| Rising PGOOD trip, 20 seeds (pgood_rise) | 628 to 652 mV | 642.7 mV | 642.6 mV | 642.7 mV | schematic | CI 430527e |
+| Step error 1 us after each clock edge (settling) | at most 1 mV | 0.0725 mV | 0.1065 mV | 0.1542 mV | extracted core | CI 430527e |
+| Overshoot at the end of the ramp (overshoot) | at most 2 mV | 0.2262 mV | 0.1626 mV | 0.3514 mV | extracted core | CI 430527e |
+| Rejection of 400 kHz VDDA ripple after the ramp (psrr) | at least 20 dB | 64.22 dB | 63.83 dB | 63.21 dB | extracted core | CI 430527e |
+| Quiescent current after the ramp (iq) | at most 80 uA | 42.12 uA | not judged | not judged | extracted core | CI 430527e |
+| Whole ramp, 100 steps of one clock (ramp_typical) | 247.5 to 252.5 us | 250.1 us | not judged | not judged | extracted core | CI 430527e |
+| VSOFT at the end of the whole ramp (ramp_landing) | 790 to 810 mV | 799.7 mV | 799.8 mV | 799.7 mV | extracted core | CI 430527e |
+| Buffer phase margin, CODE = 0 and 100 (phase_margin) | at least 50 deg | 75.02 deg | 76.23 deg | 73.25 deg | extracted core | CI 430527e |
+| VSOFT at the first code after power-up (startup_sink) | at most 300 mV | 114.6 mV | 93.54 mV | 146.4 mV | extracted core | CI 430527e |
+| VSOFT after the ramp, after power-up (startup_final) | 790 to 810 mV | 799.7 mV | 799.8 mV | 799.7 mV | extracted core | CI 430527e |
+| Model against transistors, every code above 0.4 V (model_agreement) | at most 2 mV | 0.0593 mV | 0.0484 mV | 0.046 mV | model of the extracted core | CI 430527e |
+| Sequencer testbench failures (logic_failures) | 0 | 0 | not judged | not judged | RTL in Icarus | CI 430527e |
+| Unknown outputs after reset (logic_unknown) | 0 | 0 | not judged | not judged | RTL in Icarus | CI 430527e |
+| DRC, antenna and unrouted nets of the sequencer (flow_violations) | 0 | 0 | not judged | not judged | stock flow | CI 430527e |
+| Worst slack, slow corner, 5% derate (flow_slack_slow) | at least 0 ns | 0.2773 ns | not judged | not judged | stock flow | CI 430527e |
+| Worst slack, fast corner, 5% derate (flow_slack_fast) | at least 0 ns | 0.1162 ns | not judged | not judged | stock flow | CI 430527e |
+| Monotonic ramps of the model, 3 seeded runs of 1000 ramps, stretch (monotonic_yield) | at least 99 % | 100 % | not judged | not judged | model of the extracted core | CI 430527e |
+| Integrated VSOFT noise, 1 Hz to 1 MHz, stretch (noise) | at most 100 uV | 157 uV | 152.7 uV | 159.1 uV | extracted core | CI 430527e |
+| VBN helper phase margin (helper_phase_margin) | at least 50 deg | 71.21 deg | 66.82 deg | 68.36 deg | extracted core | CI 430527e |
+| DAC compliance (dac_compliance) | at most 400 mV | 220.3 mV | 197.1 mV | 261.3 mV | extracted core | CI 430527e |
+| Buffer unity-gain frequency (buffer_bandwidth) | at least 5 MHz | 10.52 MHz | 12.12 MHz | 8.625 MHz | extracted core | CI 430527e |
+| Glitch within 1 us of each edge, START to DONE (glitch) | at most 8 mV | 2.706 mV | 1.708 mV | 5.882 mV | extracted core | CI 430527e |
+| Undershoot after the last step (undershoot) | at most 2 mV | 0.4514 mV | 0.3933 mV | 0.519 mV | extracted core | CI 430527e |
+| Rising edges of PGOOD in one ramp (pgood_rises) | exactly 1 | 1 | 1 | 1 | extracted core | CI 430527e |
+| VSOFT at PGOOD's rise in the ramp (pgood_in_ramp) | 628 to 652 mV | 646.2 mV | 644.3 mV | 643.3 mV | extracted core | CI 430527e |
+| Rise of VSOFT within a clock of a VDDA dip (dip_rise) | at most 12 mV | 0 mV | 0 mV | 0 mV | extracted core | CI 430527e |
+| Clocks from RELEASE to DONE after a dip (dip_restart) | exactly 101 | 101 | 101 | 101 | extracted core | CI 430527e |
+| VSOFT after the ramp that follows a dip (dip_final) | 790 to 810 mV | 799.7 mV | 799.8 mV | 799.7 mV | extracted core | CI 430527e |
 
-Every row with a figure is met, except the noise stretch row, which gates nothing (section 6). The drawn core's own configuration, signoff/dac_core.toml, passed DRC with zero errors and LVS in the same CI run, and its largest step was 8.636 mV at ss_cold against at most 12 mV.
+Every row is met, except the noise stretch row, which gates nothing (section 6). `signoff run signoff/divra.toml` ended in SIGNOFF PASS in that run, and caught both of its planted faults (the prescaler restarting at one, caught by the logic bench, and the corner dummies of the drawn core dealt to bits 5 and 6, caught by the model bench). The drawn core's own configuration, signoff/dac_core.toml, passed DRC with zero errors and LVS in the same run, caught its two planted faults (a unit's drain moved to the next bit line, caught by LVS, and bit 3's steering gates swapped), and gave a largest step of 8.636 mV at ss_cold against at most 12 mV.
 
-The noise rows are the worse of two states, the DONE state and CODE = 50. Each is integrated from the output noise density of .noise, because ngspice has no periodic noise analysis. Its two parts are listed below.
+The noise rows are the worse of two states, the DONE state and CODE = 50. Each is integrated from the output noise density of .noise, because ngspice has no periodic noise analysis. Its two parts, as the noise bench printed them in the same CI run, are listed below.
 
 | State | tt | ss_cold | ff_hot |
 |---|---|---|---|
 | DONE | 40.1 uV | 32.9 uV | 51.1 uV |
 | CODE = 50 | 157.0 uV | 152.7 uV | 159.1 uV |
 
+### 3.3 Model Monte Carlo
+
+`make model-sweep` runs the model bench once at each corner without seeds, fits the model to each run, and draws 10,000 ramps of fixed seed 20260 for each corner and DIV setting, with the unit spread taken from the kit's mismatch data. The table below is its output (build/model_sweep.md) from the run on commit 430527e, outside CI. A step is VSOFT(CODE - 1) - VSOFT(CODE); the smallest step of all falls below 0.4 V, where the step limits do not apply.
+
+| Corner | DIV | Hold (us) | Monotonic ramps (%) | Smallest step (mV) | Smallest step above 0.4 V (mV) | Largest step above 0.4 V (mV) | Unit sigma (%) |
+|---|---|---|---|---|---|---|---|
+| tt | 0 | 2.5 | 100.00 | 1.626 | 6.032 | 9.899 | 0.801 |
+| tt | 1 | 5.0 | 100.00 | 1.626 | 6.032 | 9.899 | 0.801 |
+| tt | 2 | 10.0 | 100.00 | 1.626 | 6.032 | 9.899 | 0.801 |
+| tt | 3 | 20.0 | 100.00 | 1.626 | 6.032 | 9.899 | 0.801 |
+| ss_cold | 0 | 2.5 | 100.00 | 1.231 | 6.294 | 10.821 | 0.874 |
+| ss_cold | 1 | 5.0 | 100.00 | 1.231 | 6.294 | 10.821 | 0.874 |
+| ss_cold | 2 | 10.0 | 100.00 | 1.231 | 6.294 | 10.821 | 0.874 |
+| ss_cold | 3 | 20.0 | 100.00 | 1.231 | 6.294 | 10.821 | 0.874 |
+| ff_hot | 0 | 2.5 | 100.00 | 2.032 | 5.886 | 8.946 | 0.680 |
+| ff_hot | 1 | 5.0 | 100.00 | 2.032 | 5.886 | 8.946 | 0.680 |
+| ff_hot | 2 | 10.0 | 100.00 | 2.032 | 5.886 | 8.946 | 0.680 |
+| ff_hot | 3 | 20.0 | 100.00 | 2.032 | 5.886 | 8.946 | 0.680 |
+
+Every ramp was monotonic at every corner and DIV setting. DIV sets only how long each code is held, and the model's step settles within the 2.5 us of DIV = 0 (time constant 0.09 to 0.15 us), so the four DIV settings give the same steps.
+
 ## 4. Typical curves
 
-Every curve is written by `make plots` (measure/curves.py) from the bench runs that it keeps in build/plots, and each title names the bench and corner. The runs were made on this revision, whose cells differ from those of commit 5428dee in one comment only.
+Every curve is written by `make plots` (measure/curves.py) from the bench runs that it keeps in build/plots, and each title names the bench and corner. The runs were made by `make plots` on commit 430527e, outside CI, with build/plots emptied first.
 
 VSOFT from power-up at the three corners is shown below, from the ramp bench with the extracted core (`signoff sim signoff/divra.toml ramp --corner tt,ss_cold,ff_hot --samples 0`). The right panel shows the last steps and the landing.
 
@@ -130,13 +151,13 @@ The drawn DAC core is shown below, as `make layout-png` draws it from build/layo
 
 ## 5. Current consumption
 
-The supply current is the sum of the currents into VDDA, VDDD, IREF and VBG. In OFF it is that of the divider, the IREF input and supply_good, about 9 uA at tt. During the ramp the DAC's 127 units carry their full current, steered either to VSOFT or to DUMP, and the DUMP follower and the VBN helper are on. After the ramp the sink, the follower and the helper are off. The means below come from the ramp bench runs of section 4, over the RAMP state and over the last 10 us of each run.
+The supply current is the sum of the currents into VDDA, VDDD, IREF and VBG. In OFF it is that of the divider, the IREF input and supply_good, 8.6 uA at tt (at 15 and at 20 us of the tt run below, after the supplies are up and before START). During the ramp the DAC's 127 units carry their full current, steered either to VSOFT or to DUMP, and the DUMP follower and the VBN helper are on. After the ramp the sink, the follower and the helper are off. The means below come from the ramp bench runs of section 4, over the RAMP state and over the last 10 us of each run.
 
 | Corner | In the ramp | After the ramp |
 |---|---|---|
-| tt | 173 uA | 42.2 uA |
-| ss_cold | 171 uA | 41.6 uA |
-| ff_hot | 176 uA | 42.8 uA |
+| tt | 173.4 uA | 42.12 uA |
+| ss_cold | 170.5 uA | 41.59 uA |
+| ff_hot | 176.1 uA | 42.69 uA |
 
 The quiescent current row (iq) is judged at tt only, against 80 uA. The current averaged over each clock period is shown below. The sequencer's switching current at each clock edge lasts a few ns and is averaged out.
 
@@ -144,17 +165,19 @@ The quiescent current row (iq) is judged at tt only, against 80 uA. The current 
 
 ## 6. What was not verified
 
-The following was not verified. Each item that leaves a binding row open stands in signoff/pending with its reason.
+The following was not verified, or was verified only in part. Rows that are still missed stand in signoff/pending with their reasons.
 
-- The Python channel model is not built, so the model's agreement with the transistors and the monotonic yield of its Monte Carlo ramps have no figure, and the planted fault that must move a figure of the model does not exist yet.
-- The sequencer has no self-checking testbench, no reset test in Icarus and no OpenROAD flow run, so its logic rows and slack rows are open, and the planted logic fault does not exist yet. Every whole-IP bench runs with DIV = 0, so the ramps of 500 us to 2 ms have not been simulated.
-- The noise stretch row is missed at CODE = 50 (152.7 to 159.1 uV against 100 uV), while the DONE state stays at 51.1 uV or less. Most of it is the thermal and flicker noise of the bias path that feeds the four reference units (the IREF copy, the PMOS mirror and the 50 kohm lead-lag resistor at NREF), which the DAC copies to the code's units at CODE/4, so about 180 nV/sqrt(Hz) reaches VSOFT up to the 1.1 MHz pole of RS with the VSOFT capacitance. It has not been reduced.
-- Noise is estimated from .noise at two static states, because ngspice has no periodic noise analysis and its devices are silent in transient. Noise folded by the clocked steering and by the sequencer's edges is not included. The testbench's VBG and IREF are noiseless apart from their 100 ohm and 10 Mohm source resistances, so the noise of the bandgap and of the current reference adds to these figures. The thermal noise of the kit's rppd and of NMOS and PMOS on switches was checked against 4kTR by benches/blocks/noise_check.sp at tt (`make noise-check`), at ss_cold and ff_hot, and at the four crossings of design notes section 33, with ratios of 1.000 to 1.013.
+- The noise stretch row is missed at CODE = 50 (152.7 to 159.1 uV against 100 uV), while the DONE state stays at 51.1 uV or less. The four reference units and the bias path that feeds them set it, and the DAC copies their noise to the code's units at CODE/4. Three attempts on the bias cell reached 111.4 uV at best (design notes, section 39), and only more reference units or a filter switched in after START, both changes of the architecture, would reach 100 uV.
+- Noise is estimated from .noise at two static states, because ngspice has no periodic noise analysis and its devices are silent in transient. Noise folded by the clocked steering and by the sequencer's edges is not included. The testbench's VBG and IREF are noiseless apart from their 100 ohm and 10 Mohm source resistances, so the noise of the bandgap and of the current reference adds to these figures. The thermal noise of the kit's rppd and of NMOS and PMOS on switches was checked against 4kTR by `make noise-check` at tt and by `make crossings` at the seven crossings, with ratios of 1.000 to 1.013.
 - At ss_cold the noise bench's DONE state finds its operating point only through ngspice's transient fallback. The same state wired as in the psrr bench converges and gives the same integrated noise.
-- The whole IP was run only at tt, ss_cold and ff_hot. The block benches were run once at four crossings (design notes, section 33), but ff at -40 C and 3.0 V and typical MOS with each passive extreme were not run, nor was any whole-IP bench at a crossing.
-- supply_good releases HOLD at 2.32 V (ff_hot_low) and 2.29 V (ff_cold_wcs), below the architecture's 2.4 V. A detector that stacks two MOS thresholds spreads 0.51 V over the kit's corners, more than the 0.5 V window.
-- Divra Architecture, section 5.2, budgets the buffer offset with A_VT for the pair, but the kit draws A_VT for each device, so its 5.0 mV row is optimistic. The buffer measured 3.5 to 3.9 mV at three sigma over 20 seeds.
+- The whole IP was run only at tt, ss_cold and ff_hot. Each block's shortest bench was run once at seven crossings of MOS corner, supply, temperature and passives (design notes, section 33), and no whole-IP bench was run at a crossing.
+- supply_good releases HOLD at 2.402 to 2.897 V over the crossings, inside the architecture's 2.4 to 2.9 V by 2.5 and 2.8 mV. Two stacked MOS thresholds spread 0.49 V over the kit's corners, so the cell is centred in the window, and 20 mismatch seeds at each end crossing spread it by 1.3 and 1.5 mV (standard deviation). A part at the worst crossing and two standard deviations of mismatch may release a few millivolts outside the window. No CI bench holds supply_good with mismatch, and the near-threshold dip of design review finding DR-14 was not run again on the present sizes (design notes, section 41).
+- Every whole-IP bench runs with DIV = 0. The ramps of 500 us to 2 ms were simulated only in the sequencer's testbench, at every DIV, and in the model, where a longer hold changes no step because the model's step settles within one clock.
+- The sequencer is simulated as its RTL, in Icarus and through ngspice's d_cosim in the whole-IP benches. The stock flow places and routes it and reports its slack, but its netlist after the flow is not simulated, its layout is not merged with the analog cells, and the flow's own LVS fails as installed and was not run.
+- Only the DAC core is drawn. Every other block is simulated as its schematic with estimated wire loads on the nets outside the core.
 - The DAC core is extracted with capacitance only, by signoff's extractor alone. Wire resistance inside the core is not simulated, and the 2.0 pF that the extraction gives VBN to VSS has not been confirmed by a second extractor.
-- Rows without seeds (settling, overshoot, glitch, psrr, stability) were judged without mismatch. The glitch at ff_hot was also run over four mismatch seeds outside CI (5.5 to 6.2 mV).
-- In 11 of the 20 steps seeds at ss_cold and 2 at tt, the steps bench's operating point converges only through the transient fallback. The bench reads nothing before every block is enabled, but the node that fails was not found.
+- Divra Architecture, section 5.2, budgets the buffer offset with A_VT for the pair, but the kit draws A_VT for each device, so its 5.0 mV row is optimistic. The buffer measured 3.5 to 3.9 mV at three sigma over 20 seeds.
+- Rows without seeds (settling, overshoot, glitch, psrr, stability, startup and dip) were judged without mismatch. The glitch at ff_hot was also run over four mismatch seeds outside CI (5.5 to 6.2 mV).
+- In 11 of the steps bench's 20 seeds at ss_cold and 2 at tt in the CI run of 430527e, the operating point converged only through ngspice's transient fallback. The bench reads nothing before every block is enabled, but the node that fails was not found.
 - The pgood bench holds the divider, bias and comparator without the DAC core, and the steps bench leaves the comparator out, so PGOOD's trip under mismatch is judged without the rest of the channel.
+- The model's unit spread comes from the kit's mismatch data in a run without seeds and from the seeded run's seven bit errors, not from the 131 units one by one, because the extracted core's units cannot be probed singly (signoff/pending, find:model_inputs).
