@@ -12,11 +12,11 @@
 * XMS sinks the mirror copy of the diode current. Both devices run near
 * their zero-temperature-coefficient density, so the threshold follows
 * process more than temperature. The MOS and rppd corners spread it by
-* 0.49 V, so it is centred at 2.65 V in the 2.4 to 2.9 V window, which
+* 0.49 V, so it is centred at 2.67 V in the 2.4 to 2.9 V window, which
 * leaves 2.5 mV at ff_cold_wcs and 2.8 mV at ss_cold_bcs (design notes,
 * section 41).
 
-* PMOS diode, 0.55 uA at the threshold
+* PMOS diode, 0.61 uA at the threshold at tt
 XMD1  P P VDDA VDDA sg13_hv_pmos w=1u l=73u           ; near ZTC density, length sets the centre
 XMD2  P P VDDA VDDA sg13_hv_pmos w=1u l=73u
 XMD3  P P VDDA VDDA sg13_hv_pmos w=1u l=73u
@@ -61,8 +61,8 @@ XMM2  X    P VDDA VDDA sg13_hv_pmos w=1u l=73u
 * VDDD sense
 * ---------------------------------------------------------------------------
 
-XMDL  DN P VDDA VDDA sg13_hv_pmos w=1u l=80u          ; 0.12 uA load
-XMV   DN VDDD VSS VSS sg13_hv_nmos w=1u l=20u          ; trips near 0.85 V
+XMDL  DN P VDDA VDDA sg13_hv_pmos w=1u l=80u          ; 0.14 uA load
+XMV   DN VDDD VSS VSS sg13_hv_nmos w=1u l=20u          ; trips near 0.9 V at tt
 
 * ---------------------------------------------------------------------------
 * Output

@@ -168,7 +168,7 @@ The quiescent current row (iq) is judged at tt only, against 80 uA. The current 
 The following was not verified, or was verified only in part. Rows that are still missed stand in signoff/pending with their reasons.
 
 - The noise stretch row is missed at CODE = 50 (152.7 to 159.1 uV against 100 uV), while the DONE state stays at 51.1 uV or less. The four reference units and the bias path that feeds them set it, and the DAC copies their noise to the code's units at CODE/4. Three attempts on the bias cell reached 111.4 uV at best (design notes, section 39), and only more reference units or a filter switched in after START, both changes of the architecture, would reach 100 uV.
-- Noise is estimated from .noise at two static states, because ngspice has no periodic noise analysis and its devices are silent in transient. Noise folded by the clocked steering and by the sequencer's edges is not included. The testbench's VBG and IREF are noiseless apart from their 100 ohm and 10 Mohm source resistances, so the noise of the bandgap and of the current reference adds to these figures. The thermal noise of the kit's rppd and of NMOS and PMOS on switches was checked against 4kTR by `make noise-check` at tt and by `make crossings` at the seven crossings, with ratios of 1.000 to 1.013.
+- Noise is estimated from .noise at two static states, because ngspice has no periodic noise analysis and its devices are silent in transient. Noise folded by the clocked steering and by the sequencer's edges is not included. The testbench's VBG and IREF are noiseless apart from their 100 ohm and 10 Mohm source resistances, so the noise of the bandgap and of the current reference adds to these figures. The thermal noise of the kit's rppd and of NMOS and PMOS on switches was checked against 4kTR by `make noise-check` at tt and by the `make crossings` run of design notes, section 33, at the seven crossings, with ratios of 1.000 to 1.013.
 - At ss_cold the noise bench's DONE state finds its operating point only through ngspice's transient fallback. The same state wired as in the psrr bench converges and gives the same integrated noise.
 - The whole IP was run only at tt, ss_cold and ff_hot. Each block's shortest bench was run once at seven crossings of MOS corner, supply, temperature and passives (design notes, section 33), and no whole-IP bench was run at a crossing.
 - supply_good releases HOLD at 2.402 to 2.897 V over the crossings, inside the architecture's 2.4 to 2.9 V by 2.5 and 2.8 mV. Two stacked MOS thresholds spread 0.49 V over the kit's corners, so the cell is centred in the window, and 20 mismatch seeds at each end crossing spread it by 1.3 and 1.5 mV (standard deviation). A part at the worst crossing and two standard deviations of mismatch may release a few millivolts outside the window. No CI bench holds supply_good with mismatch, and the near-threshold dip of design review finding DR-14 was not run again on the present sizes (design notes, section 41).
@@ -176,8 +176,8 @@ The following was not verified, or was verified only in part. Rows that are stil
 - The sequencer is simulated as its RTL, in Icarus and through ngspice's d_cosim in the whole-IP benches. The stock flow places and routes it and reports its slack, but its netlist after the flow is not simulated, its layout is not merged with the analog cells, and the flow's own LVS fails as installed and was not run.
 - Only the DAC core is drawn. Every other block is simulated as its schematic with estimated wire loads on the nets outside the core.
 - The DAC core is extracted with capacitance only, by signoff's extractor alone. Wire resistance inside the core is not simulated, and the 2.0 pF that the extraction gives VBN to VSS has not been confirmed by a second extractor.
-- Divra Architecture, section 5.2, budgets the buffer offset with A_VT for the pair, but the kit draws A_VT for each device, so its 5.0 mV row is optimistic. The buffer measured 3.5 to 3.9 mV at three sigma over 20 seeds.
-- Rows without seeds (settling, overshoot, glitch, psrr, stability, startup and dip) were judged without mismatch. The glitch at ff_hot was also run over four mismatch seeds outside CI (5.5 to 6.2 mV).
+- Divra Architecture, section 5.2, budgets the buffer offset with A_VT for the pair, but the kit draws A_VT for each device, so its 5.0 mV row is optimistic. The buffer measured 3.5 to 3.9 mV at three sigma over 20 seeds (design notes, section 12).
+- Rows without seeds (settling, overshoot, glitch, psrr, stability, startup and dip) were judged without mismatch. The glitch at ff_hot was also run over four mismatch seeds outside CI (5.5 to 6.2 mV, design review, finding DR-15).
 - In 11 of the steps bench's 20 seeds at ss_cold and 2 at tt in the CI run of 430527e, the operating point converged only through ngspice's transient fallback. The bench reads nothing before every block is enabled, but the node that fails was not found.
 - The pgood bench holds the divider, bias and comparator without the DAC core, and the steps bench leaves the comparator out, so PGOOD's trip under mismatch is judged without the rest of the channel.
 - The model's unit spread comes from the kit's mismatch data in a run without seeds and from the seeded run's seven bit errors, not from the 131 units one by one, because the extracted core's units cannot be probed singly (signoff/pending, find:model_inputs).
