@@ -33,11 +33,19 @@ KLAYOUT_ENV := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 
 .PHONY: layout layout-png
 
+# the drawn blocks, one script each in layout/
+DRAWN := dac_core divider vref_buffer pgood_comp
+
 layout:
-	$(KLAYOUT_ENV) $(KLAYOUT) -zz -r layout/dac_core.py
+	@for block in $(DRAWN); do \
+	    echo "layout/$$block.py"; \
+	    $(KLAYOUT_ENV) $(KLAYOUT) -zz -r layout/$$block.py || exit 1; \
+	done
 
 layout-png: layout
-	$(KLAYOUT_ENV) $(KLAYOUT) -zz -r layout/dac_core_png.py
+	@for block in $(DRAWN); do \
+	    $(KLAYOUT_ENV) $(KLAYOUT) -zz -rd block=$$block -r layout/picture.py || exit 1; \
+	done
 
 # ----------------------------------------------------------------------------
 # Python environment

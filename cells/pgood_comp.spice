@@ -9,7 +9,7 @@
 * ---------------------------------------------------------------------------
 
 * ICMP diode, four units of 0.4 uA
-XMB1 ICMP ICMP VDDA VDDA sg13_hv_pmos w=2u l=8u      ; mirror unit, gm/ID near 6
+XMB1 ICMP ICMP VDDA VDDA sg13_hv_pmos w=2u l=8u      $ mirror unit, gm/ID near 6
 XMB2 ICMP ICMP VDDA VDDA sg13_hv_pmos w=2u l=8u
 XMB3 ICMP ICMP VDDA VDDA sg13_hv_pmos w=2u l=8u
 XMB4 ICMP ICMP VDDA VDDA sg13_hv_pmos w=2u l=8u
@@ -53,7 +53,7 @@ XM9 PGOOD PGB  VSS  VSS  sg13_hv_nmos w=1u l=0.45u
 * Reference selection, VPGL while PGOOD is high
 * ---------------------------------------------------------------------------
 
-XSW1 REF PGB   VPG  VSS sg13_hv_nmos w=0.5u l=0.45u  ; small, charge kick
+XSW1 REF PGB   VPG  VSS sg13_hv_nmos w=0.5u l=0.45u  $ small, charge kick
 XSW2 REF PGOOD VPGL VSS sg13_hv_nmos w=0.5u l=0.45u
 
 * ---------------------------------------------------------------------------
@@ -68,7 +68,7 @@ XMR1 ICMP   RUN  VDDA VDDA sg13_hv_pmos w=1u l=0.45u
 * after the second and would otherwise pulse PGOOD at enable.
 XMR2 STAGE2 BLANK  VSS  VSS  sg13_hv_nmos w=1u l=0.45u
 XMR3 BLANK  RUN    VDDA VDDA sg13_hv_pmos w=1u l=0.45u
-XMR4 BLANK  MIRROR VSS  VSS  sg13_hv_nmos w=1u l=16u   ; quarter of load, 0.2 uA
-XMR5 VSS    BLANK  VSS  VSS  sg13_hv_nmos w=5u l=5u    ; blanking capacitor
+XMR4 BLANK  MIRROR VSS  VSS  sg13_hv_nmos w=1u l=16u   $ quarter of load, 0.2 uA
+XMR5 VSS    BLANK  VSS  VSS  sg13_hv_nmos w=5u l=5u    $ blanking capacitor
 
 .ends pgood_comp

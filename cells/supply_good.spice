@@ -17,7 +17,7 @@
 * section 41).
 
 * PMOS diode, 0.61 uA at the threshold at tt
-XMD1  P P VDDA VDDA sg13_hv_pmos w=1u l=73u           ; near ZTC density, length sets the centre
+XMD1  P P VDDA VDDA sg13_hv_pmos w=1u l=73u           $ near ZTC density, length sets the centre
 XMD2  P P VDDA VDDA sg13_hv_pmos w=1u l=73u
 XMD3  P P VDDA VDDA sg13_hv_pmos w=1u l=73u
 XMD4  P P VDDA VDDA sg13_hv_pmos w=1u l=73u
@@ -51,7 +51,7 @@ XR20 R19  VSS  VSS rppd w=0.5u l=200u
 XMRH  R18 HOLD VSS VSS sg13_hv_nmos w=1u l=0.45u
 
 * sense NMOS, VGS = P
-XMS   X P VSS VSS sg13_hv_nmos w=2u l=78u             ; near ZTC at 0.3 uA, 2u wide for 0.6 mV of VT mismatch
+XMS   X P VSS VSS sg13_hv_nmos w=2u l=78u             $ near ZTC at 0.3 uA, 2u wide for 0.6 mV of VT mismatch
 
 * half of the diode current
 XMM1  X    P VDDA VDDA sg13_hv_pmos w=1u l=73u
@@ -61,8 +61,8 @@ XMM2  X    P VDDA VDDA sg13_hv_pmos w=1u l=73u
 * VDDD sense
 * ---------------------------------------------------------------------------
 
-XMDL  DN P VDDA VDDA sg13_hv_pmos w=1u l=80u          ; 0.14 uA load
-XMV   DN VDDD VSS VSS sg13_hv_nmos w=1u l=20u          ; trips near 0.9 V at tt
+XMDL  DN P VDDA VDDA sg13_hv_pmos w=1u l=80u          $ 0.14 uA load
+XMV   DN VDDD VSS VSS sg13_hv_nmos w=1u l=20u          $ trips near 0.9 V at tt
 
 * ---------------------------------------------------------------------------
 * Output

@@ -1,13 +1,18 @@
 # ============================================================================
-# dac_core_png.py  doc/dac_core_layout.png, a picture of the drawn core
+# picture.py  doc/NAME_layout.png, a picture of one drawn block
 # ============================================================================
+# klayout -zz -rd block=NAME -r layout/picture.py
 import os
 
 import pya
 
-LAYOUT = "build/layout/dac_core.gds"
-PICTURE = "doc/dac_core_layout.png"
-SHOWN = {(1, 0), (5, 0), (8, 0), (10, 0), (30, 0), (14, 0), (128, 0)}
+# block is set on the command line with -rd
+LAYOUT = f"build/layout/{block}.gds"
+PICTURE = f"doc/{block}_layout.png"
+SHOWN = {(1, 0), (5, 0), (8, 0), (10, 0), (30, 0), (14, 0), (128, 0), (36, 0)}
+
+if not os.path.isfile(LAYOUT):
+    raise SystemExit(f"picture.py: no layout {LAYOUT}")
 
 view = pya.LayoutView()
 view.load_layout(LAYOUT, "sg13g2", True)
