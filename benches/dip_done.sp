@@ -63,9 +63,9 @@ XDONE   done    0      cparasitic c=10f
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save v(vsoft) v(clk) v(xdut.xchan.release) v(done) v(vdda)
+save v(vsoft) v(clk) v(xdut.xchan.release) v(done) v(vdda) v(vddd)
 tran 100n 580u uic
 let release = v(xdut.xchan.release)
-wrdata dip.dat vsoft clk release done vdda
+wrdata dip.dat vsoft clk release done vdda vddd
 .endc
 .end

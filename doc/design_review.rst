@@ -75,8 +75,9 @@ findings 17 to 22 from the review of supply_good's fine detector (section
        layout fault had nothing to trip.
      - medium
      - dac_core gets its own configuration of kind analog.
-     - Not built yet. The run comes with the drawn core, and stands in the
-       pending list until then.
+     - signoff/dac_core.toml, run by ``make test`` in CI: DRC and LVS of the
+       drawn core, the core_step_max row on its extraction, and the layout
+       fault unit_drain_to_neighbour, which its LVS catches.
    * - DR-8
      - The VBN helper closes a loop through the reference units. With a fast
        NREF node and the slow VBN pole, the estimate was 14 degrees of margin,

@@ -7,7 +7,11 @@ supply_good thresholds, hysteresis and current
 .lib cornerCAP.lib cap_typ
 .include ../../cells/supply_good.spice
 .param vdd=3.3 vddd=1.2
-.option method=gear reltol=1e-4
+
+* At reltol = 1e-4 two of 60 seeds stopped on a 2.5e-18 s step as DN fell
+* through the NOR at the VDDD trip. The tighter tolerance runs them through,
+* with the same thresholds to 0.1 mV (design notes, section 42).
+.option method=gear reltol=1e-5
 
 * VDDA up in 1 ms, down to 1.5 V and up again at the same rate
 VA   vddasrc 0 pwl(0 0 1m {vdd} 1.2m {vdd} '1.2m+(vdd-1.5)/3.3k' 1.5

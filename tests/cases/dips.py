@@ -7,7 +7,7 @@ from tests.cases.staircase import FIRST_EDGE, PERIOD, STEP, clock, edge_time
 
 DIP_START = 0.45e-6       # after the clock edge, as the benches place it
 DIP_LENGTH = 1.5e-6
-LOW = 2.0
+LOW = {"vdda": 2.0, "vddd": 0.5}
 
 
 def ramp_from(time, release_edge, steps, final):
@@ -20,8 +20,9 @@ def ramp_from(time, release_edge, steps, final):
 
 
 def dip_run(dip_edge, first_release=8, restart=4, steps=100, jump=0.0, final=0.8,
-            stop=600e-6, spacing=10e-9, vdda=3.3):
-    """A ramp, a VDDA dip after clock edge dip_edge, and the ramp that follows.
+            stop=600e-6, spacing=10e-9, vdda=3.3, vddd=1.2, supply="vdda"):
+    """A ramp, a dip of one supply after clock edge dip_edge, and the ramp
+    that follows.
 
     The second RELEASE edge comes restart clocks after the dip edge, and its
     ramp has steps codes. jump is a step of VSOFT 0.3 us after the dip ends,
@@ -30,8 +31,13 @@ def dip_run(dip_edge, first_release=8, restart=4, steps=100, jump=0.0, final=0.8
     time = np.arange(0, stop, spacing)
     dip_from = FIRST_EDGE + dip_edge * PERIOD + DIP_START
     dip_to = dip_from + DIP_LENGTH
-    supply = np.interp(time, [0, 10e-6, dip_from, dip_from + 50e-9, dip_to - 50e-9, dip_to],
-                       [0, vdda, vdda, LOW, LOW, vdda])
+    levels = {"vdda": vdda, "vddd": vddd}
+    supplies = {}
+    for name, level in levels.items():
+        low = LOW[name] if name == supply else level
+        supplies[name] = np.interp(time, [0, 10e-6, dip_from, dip_from + 50e-9,
+                                          dip_to - 50e-9, dip_to],
+                                   [0, level, level, low, low, level])
 
     second = dip_edge + restart
     vsoft = ramp_from(time, first_release, steps, final)
@@ -49,6 +55,7 @@ def dip_run(dip_edge, first_release=8, restart=4, steps=100, jump=0.0, final=0.8
         "vsoft": vsoft,
         "clk": clock(time),
         "release": np.where(release, vdda, 0.0),
-        "done": np.where(done, 1.2, 0.0),
-        "vdda": supply,
+        "done": np.where(done, vddd, 0.0),
+        "vdda": supplies["vdda"],
+        "vddd": supplies["vddd"],
     }
