@@ -242,3 +242,7 @@ Every longer device raised the threshold, and raised it about 1.3 times more at 
 The threshold at tt went from 2.52 to 2.67 V and the cell's current from 1.43 to 1.37 uA. The VDDD trip is 0.77 to 0.98 V over the crossings, under the 1.08 V of VDDD's lowest supply.
 
 The first resized cell also lengthened the VDDD-sense load XMDL to 117u, to keep its 0.16 share of the diode current. The startup bench with both supply orders met its rows at tt (first step 114.6 mV, final 799.74 mV), but in the CI run of commit 38ab8c5 the startup with VDDD first stopped at ss_cold on a too small timestep at 301.6 us, with VDDA at 0.755 V, as HOLD rose from 0.3 to 0.5 V behind VDDA and GOOD fell from 0.3 V. Nothing in the cell or the level shifters jumped at that instant, and the same deck ran through 0.4 ms with the old cell, with XMDL back at 80u, with the sense NMOS at 1u/39u, and with the 1u/71u and 1u/37u sizing of the table, so the stop was traced to no device. XMDL was returned to 80u, the length that passed; its larger share of the diode current raised the VDDD trip by about 50 mV. With it, the CI run of commit 430527e passed the startup bench with both supply orders and the dip bench at all three corners (first code after power-up 93.5 to 146.4 mV, landing 799.7 to 799.8 mV). The near-threshold dip of finding DR-14 (design review), which moved up with the falling threshold, was not run again on these sizes.
+
+## 42. supply_good block bench stopped at the VDDD trip
+
+The supply_good block bench was added to the channel's configuration with 20 seeds at the three corners, for its release and hold thresholds under mismatch. Run with `signoff sim` at reltol = 1e-4, seed 15 at ff_hot and seed 9 at tt stopped on a 2.5e-18 s step, 3.31 and 3.37 ms into the run, while VDDD rose back through its trip and DN fell through the NOR's threshold. Up to that instant the waveforms were smooth, with 12 uA of crossover current in the NOR. The tt seed was then run with four changes, and each ran through with the VDDA thresholds within 0.3 mV and the VDDD trip within 0.2 mV of one another: reltol = 1e-5, a 0.2 us maximum step, the trapezoidal method, and 20 fF on GOOD in place of 5 fF. A 100 pF capacitor on VDDA, which removes the node that ngspice named, did not help. Since a tighter tolerance and a shorter step both run through with the same figures, the stop is numerical. The block bench now runs at reltol = 1e-5, at 1.8 s a run, and all 60 runs pass (release 2.615 to 2.735 V, hold 2.466 to 2.627 V, outside CI with `signoff sim` on the commit after 38d0cb7).
