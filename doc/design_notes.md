@@ -245,4 +245,8 @@ The first resized cell also lengthened the VDDD-sense load XMDL to 117u, to keep
 
 ## 42. supply_good block bench stopped at the VDDD trip
 
-The supply_good block bench was added to the channel's configuration with 20 seeds at the three corners, for its release and hold thresholds under mismatch. Run with `signoff sim` at reltol = 1e-4, seed 15 at ff_hot and seed 9 at tt stopped on a 2.5e-18 s step, 3.31 and 3.37 ms into the run, while VDDD rose back through its trip and DN fell through the NOR's threshold. Up to that instant the waveforms were smooth, with 12 uA of crossover current in the NOR. The tt seed was then run with four changes, and each ran through with the VDDA thresholds within 0.3 mV and the VDDD trip within 0.2 mV of one another: reltol = 1e-5, a 0.2 us maximum step, the trapezoidal method, and 20 fF on GOOD in place of 5 fF. A 100 pF capacitor on VDDA, which removes the node that ngspice named, did not help. Since a tighter tolerance and a shorter step both run through with the same figures, the stop is numerical. The block bench now runs at reltol = 1e-5, at 1.8 s a run, and all 60 runs pass (release 2.615 to 2.735 V, hold 2.466 to 2.627 V, outside CI with `signoff sim` on the commit after 38d0cb7).
+The supply_good block bench was added to the channel's configuration with 20 seeds at the three corners, for its release and hold thresholds under mismatch. Run with `signoff sim` at reltol = 1e-4, seed 15 at ff_hot and seed 9 at tt stopped on a 2.5e-18 s step, 3.31 and 3.37 ms into the run, while VDDD rose back through its trip and DN fell through the NOR's threshold. Up to that instant the waveforms were smooth, with 12 uA of crossover current in the NOR. The tt seed was then run with four changes, and each ran through with the VDDA thresholds within 0.3 mV and the VDDD trip within 0.2 mV of one another: reltol = 1e-5, a 0.2 us maximum step, the trapezoidal method, and 20 fF on GOOD in place of 5 fF. A 100 pF capacitor on VDDA, which removes the node that ngspice named, did not help. Since a tighter tolerance and a shorter step both run through with the same figures, the stop is numerical. The block bench now runs at reltol = 1e-5, at 1.8 s a run, and all 60 runs pass (release 2.615 to 2.735 V, hold 2.466 to 2.627 V, `signoff sim` outside CI on commit 77e5d72).
+
+## 43. VDDD dip stopped the simulator at ss_cold
+
+The dip bench got a third deck, benches/dip_vddd.sp, in which VDDD falls to 0.5 V for 1.5 us in the middle of the ramp with the edges of the VDDA dip. Under `signoff sim` at ss_cold, with the extracted core and the other whole-IP decks' xtrtol = 3, it stopped on a too small step (1.25e-19 s) at 153.37 us, 0.37 us after VDDD returned. Every node was saved from 150 us on. In the last 120 ns supply_good's DN fell from 2.39 to 1.27 V as XMV turned on, and GOOD had risen only 9 mV, while every other node moved by less than 5 mV. This is the instant at which two seeds of the supply_good block bench stopped (section 42), and nothing in the circuit ran away up to it. Run again to 175 us, the deck went through with XSPICE's own truncation tolerance (xtrtol = 1) and with 20 fF on GOOD in place of 5 fF. At reltol = 1e-5 it stopped elsewhere, with a time reversal in d_cosim. A stop that a tighter truncation tolerance removes, and that moves with 15 fF on one node, is numerical, so the VDDD deck keeps the tolerance that XSPICE sets, and the circuit is unchanged. Run whole at ss_cold in 500 s of one core, HOLD rose, VSOFT was clamped, a full ramp of 101 clocks followed and VSOFT landed at 799.77 mV (`signoff sim` outside CI, on commit 5ac6965).
