@@ -13,7 +13,7 @@ Divra dip bench, whole IP with a VDDA dip after the ramp
 .param period  = 2.5u
 .param t_reset = 14.7u
 .param t_dip   = 286u
-.option method=gear reltol=1e-4 xtrtol=3
+.option method=gear reltol=1e-4 xtrtol=3 klu
 
 * ----------------------------------------------------------------------------
 * Supplies and references

@@ -18,7 +18,7 @@ Divra dip bench, whole IP with a VDDD dip in the middle of the ramp
 * At the 3 of the other whole-IP decks the run stopped on a too small step
 * at ss_cold as supply_good's DN fell through its NOR when VDDD returned
 * (design notes, section 43).
-.option method=gear reltol=1e-4
+.option method=gear reltol=1e-4 klu
 
 * ----------------------------------------------------------------------------
 * Supplies and references

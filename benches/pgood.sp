@@ -10,7 +10,7 @@ Divra pgood bench, divider, bias and comparator on a slow ramp
 .include ../cells/bias.spice
 .include ../cells/pgood_comp.spice
 
-.option method=gear reltol=1e-4
+.option method=gear reltol=1e-4 klu
 
 * ----------------------------------------------------------------------------
 * Supplies, references and controls

@@ -13,6 +13,8 @@ Divra psrr bench, channel in the DONE state
 .include ../cells/dac_switch.spice
 .include ../cells/pgood_comp.spice
 
+.option klu
+
 * ----------------------------------------------------------------------------
 * Supplies and references
 * ----------------------------------------------------------------------------

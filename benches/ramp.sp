@@ -12,7 +12,7 @@ Divra ramp bench, whole IP with the sequencer in d_cosim
 
 .param period  = 2.5u
 .param t_reset = 14.7u
-.option method=gear reltol=1e-4 xtrtol=3
+.option method=gear reltol=1e-4 xtrtol=3 klu
 
 * ----------------------------------------------------------------------------
 * Supplies and references

@@ -12,6 +12,8 @@ Divra stability bench, Tian's probe in the buffer and VBN helper loops
 .include ../cells/dac_core.spice
 .include ../cells/dac_switch.spice
 
+.option klu
+
 * ----------------------------------------------------------------------------
 * Supplies, references and controls at VDDA level
 * ----------------------------------------------------------------------------

@@ -11,7 +11,7 @@ Divra startup bench, whole IP powered up with VDDA first
 .model divra_sequencer d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/sequencer.vvp"]
 
 .param period = 2.5u
-.option method=gear reltol=1e-4 xtrtol=3
+.option method=gear reltol=1e-4 xtrtol=3 klu
 
 * ----------------------------------------------------------------------------
 * Supplies

@@ -12,7 +12,7 @@ Divra steps bench, channel stepped through every code from bench sources
 .include ../cells/dac_core.spice
 .include ../cells/dac_switch.spice
 
-.option method=gear reltol=1e-4 abstol=1e-10
+.option method=gear reltol=1e-4 abstol=1e-10 klu
 
 * ----------------------------------------------------------------------------
 * Supplies and references

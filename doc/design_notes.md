@@ -250,3 +250,25 @@ The supply_good block bench was added to the channel's configuration with 20 see
 ## 43. VDDD dip stopped the simulator at ss_cold
 
 The dip bench got a third deck, benches/dip_vddd.sp, in which VDDD falls to 0.5 V for 1.5 us in the middle of the ramp with the edges of the VDDA dip. Under `signoff sim` at ss_cold, with the extracted core and the other whole-IP decks' xtrtol = 3, it stopped on a too small step (1.25e-19 s) at 153.37 us, 0.37 us after VDDD returned. Every node was saved from 150 us on. In the last 120 ns supply_good's DN fell from 2.39 to 1.27 V as XMV turned on, and GOOD had risen only 9 mV, while every other node moved by less than 5 mV. This is the instant at which two seeds of the supply_good block bench stopped (section 42), and nothing in the circuit ran away up to it. Run again to 175 us, the deck went through with XSPICE's own truncation tolerance (xtrtol = 1) and with 20 fF on GOOD in place of 5 fF. At reltol = 1e-5 it stopped elsewhere, with a time reversal in d_cosim. A stop that a tighter truncation tolerance removes, and that moves with 15 fF on one node, is numerical, so the VDDD deck keeps the tolerance that XSPICE sets, and the circuit is unchanged. Run whole at ss_cold in 500 s of one core, HOLD rose, VSOFT was clamped, a full ramp of 101 clocks followed and VSOFT landed at 799.77 mV (`signoff sim` outside CI, on commit 5ac6965).
+
+## 44. Drawn divider
+
+The VPGL to VPG section is a single unit, so every section can share one centroid only if that unit sits on the centroid of the whole array. No rectangle of 60 sites has a centre site, so three inner dummies complete a 3 x 21 array, with their own centroid on that unit. The first fold put 15 of the units below VPGL in rows 0 and 2 and one in row 1. Each unit takes its net to the other channel, so a run of odd length cannot be chained without a net changing channel, and that fold needed risers. The fold now has 14, 3 and 14 units below VPGL and even counts above VREF, so every run starts on the side that faces the previous exit. DRC and LVS passed on the first build. A tap moved by one unit was expected to pass LVS, since series units are merged, but LVS compares the merged lengths and fails it, so the divider's layout fault is caught by LVS.
+
+## 45. Drawn reference buffer
+
+The first extraction of the buffer ran for 12 minutes without an end. The tap rows of the tail well started 0.5 um left of the pair rows, so the gate stubs of the left end dummies missed the tap's Metal1 and their gates floated, and Magic wrote an infinite gate-to-well capacitance and looped on it. The tap rows now start 1 um further left and run 1.5 um longer, and extraction takes about a second. DRC then failed NW.e1 and TGO.a, because the NWell and ThickGateOx boxes ended 0.3 to 0.5 um past the n-taps, and M2.d and M4.d on the lone pads of single via stacks. Both boxes now extend 0.8 um past the taps, and every stack that passes Metal2 or Metal4 gets a 0.3 um by 0.5 um patch.
+
+The first clean layout gave 60.5 to 61.4 degrees of phase margin at the three corners, against 73.3 to 76.2 on the schematic. Removing the extracted capacitors one group at a time traced the loss to coupling between signal tracks, mostly on the output PMOS gate and the cascode reference, and removing all wiring capacitance gave 78.1 degrees at tt. The layout was changed and no size: the cascodes and the output PMOS moved to the row ends beside the trunks, the mirror row went under the Miller resistor and Cc, supply, control and bias tracks were put between signal tracks, and the track and trunk pitches grew from 0.6 to 1.0 um and from 0.9 to 1.5 um. The margin came back to 70.0 to 72.9 degrees, and the loop's unity-gain frequency is within 7% of the schematic's. The Miller resistor is drawn as nine 25 um segments, whose contact heads add about 1% to its 225 um.
+
+## 46. Drawn PGOOD comparator
+
+LVS first found 27 nets against 15, because a row kept one track per net, so a net that was both a gate and a drain in one row (ICMP in the mirror row, MIRROR in the load row) lost its drain track. Tracks are now kept per net and per kind. The load row then reached VSS only through the substrate, because its rail started 0.02 um past the end of the tap's Metal1, which the ptap1 cell ends 0.22 um inside its active. DRC also flagged M2.d on the lone Metal2 pads of via stacks, LU.a in the middle columns of the 40 um wide pair quad with n-taps only at its sides, and NBL.b between ring taps 0.5 um apart. The rail now starts 1 um inside the row, the pads get patches, tap rows above and below the quad close a ring, and the ring's taps are 2 um apart and joined in Metal1.
+
+In the first extracted run PGOOD toggled about six times in 0.3 us at the rising trip, and the falling trip was read from that ringing (642 mV in place of about 617 mV). REF and VPG come from the divider at about 75 kohm, and REF ran between the PGOOD and STAGE2 tracks, VPG beside STAGE2 (about 5 fF each), and the REF link for 150 um between STAGE1 and MIRROR (21 fF each), which kicked REF and VPG by up to 60 mV at the trip. REF, VPG, VPGL, STAGE1 and MIRROR are now kept away from the full-swing nets with a spare track between the groups, and the REF link runs over the VSS tap row. The falling trip is back at 613.9 to 617.6 mV at tt (schematic 616.3 to 620.2 mV).
+
+With the pair's twelve dummies on TAIL, which floats while RUN is low, 16 of the 20 seeds at ss_cold and 2 at tt found their operating point only through ngspice's transient fallback. Without those dummies a copy of the extracted netlist converged normally. The trip is read about 100 us after RUN rises, and PGOOD rose exactly once in every run, so the dummies stay on TAIL, which is the potential of the well that they share with the pair.
+
+## 47. Channel benches slowed by the extracted divider
+
+With the three blocks extracted, one steps run at ss_cold took 152 s against 35 s with the schematic divider and buffer, the stability bench 87 s, and the ramp at ff_hot 307 s against 238 s. The divider alone accounted for most of it (83 s of steps). Magic extracts each rppd body as a net of its own, tied only through about 2.8 fF to VSS and smaller couplings to its neighbours, and signoff gives each such net 1e15 ohm to ground, so the divider adds 69 nets meshed by 535 capacitors. ngspice's rusage showed the same 6,100 time points and 18,000 iterations with and without those nets, but 23,000 non-zeroes after fill-in against 6,200, and 98 s of LU factoring against 10 s, with the default Sparse solver's ordering. With KLU the same steps run took 35 s (5,800 non-zeroes after fill-in and 2.8 s of factoring) and VSOFT differed by under 0.04 mV, the stability run took 21 s with the same figures to 0.001 degree, and the ramp at ff_hot 258 s with the same figures. The transient and AC decks of the channel (ramp, steps, pgood, psrr, stability, startup and dip) now select KLU. The noise and model benches keep the default solver, because KLU breaks .noise, and their minutes were raised to 4 and 10 after a noise run of 42 s and a model run of 123 s at ss_cold.
