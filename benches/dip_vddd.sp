@@ -13,12 +13,7 @@ Divra dip bench, whole IP with a VDDD dip in the middle of the ramp
 .param period  = 2.5u
 .param t_reset = 14.7u
 .param t_dip   = 151u
-
-* This deck keeps the truncation tolerance that XSPICE sets (xtrtol = 1).
-* At the 3 of the other whole-IP decks the run stopped on a too small step
-* at ss_cold as supply_good's DN fell through its NOR when VDDD returned
-* (design notes, section 43).
-.option method=gear reltol=1e-4 klu
+.option method=gear reltol=1e-4 xtrtol=3 klu
 
 * ----------------------------------------------------------------------------
 * Supplies and references

@@ -169,6 +169,9 @@ noise v(vsoft) vvbg dec 10 1 1meg
 setplot noise5
 wrdata noise_vsoft.dat onoise_spectrum
 
+* The transient takes KLU, which the extracted divider needs for speed.
+* The noise analyses above keep the default solver, because KLU breaks them.
+option klu
 save v(vsoft) v(vref) v(vrefb) v(mark) v(phase) v(force) v(rep) v(reps) vforce#branch
 tran 100n 133.6u
 let i_force = -vforce#branch

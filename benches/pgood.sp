@@ -10,7 +10,9 @@ Divra pgood bench, divider, bias and comparator on a slow ramp
 .include ../cells/bias.spice
 .include ../cells/pgood_comp.spice
 
-.option method=gear reltol=1e-4 klu
+* The default solver, because with KLU seed 1 at ss_cold stopped on a too
+* small step at the rising trip (design notes, section 47)
+.option method=gear reltol=1e-4
 
 * ----------------------------------------------------------------------------
 * Supplies, references and controls
@@ -52,7 +54,9 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save v(inp) v(pgood) v(vdda)
-tran 50n 330u
+* 200 ns steps are 0.2 mV of the sense ramp, and a run takes half the
+* time of 50 ns steps with the trips within 0.03 mV
+tran 200n 330u
 let half = 0.5 * v(vdda)[0]
 meas tran t_rise when v(pgood)=$&half rise=1
 meas tran t_fall when v(pgood)=$&half fall=1

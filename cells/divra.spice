@@ -8,9 +8,12 @@
 * divra_sequencer (d_cosim, simulation "ivlng", the compiled sequencer).
 * Bridge delays are set here because XSPICE defaults them to 1 ns. The
 * input bridge has no unknown band, because Icarus counts 0 to x and x to 1
-* as two rising edges.
+* as two rising edges. Its delay is the least that XSPICE takes, because
+* with 1 ns an input edge ran Icarus ahead of an analog step that ngspice
+* then rejected, and d_cosim reported a time reversal (design notes,
+* section 43).
 .model divra_to_logic adc_bridge in_low={0.5*vddd} in_high={0.5*vddd}
-+ rise_delay=1n fall_delay=1n
++ rise_delay=1p fall_delay=1p
 .model divra_to_analog dac_bridge out_low=0 out_high={vddd} out_undef={0.5*vddd}
 + t_rise=1n t_fall=1n input_load=1f
 

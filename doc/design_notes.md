@@ -249,7 +249,9 @@ The supply_good block bench was added to the channel's configuration with 20 see
 
 ## 43. VDDD dip stopped the simulator at ss_cold
 
-The dip bench got a third deck, benches/dip_vddd.sp, in which VDDD falls to 0.5 V for 1.5 us in the middle of the ramp with the edges of the VDDA dip. Under `signoff sim` at ss_cold, with the extracted core and the other whole-IP decks' xtrtol = 3, it stopped on a too small step (1.25e-19 s) at 153.37 us, 0.37 us after VDDD returned. Every node was saved from 150 us on. In the last 120 ns supply_good's DN fell from 2.39 to 1.27 V as XMV turned on, and GOOD had risen only 9 mV, while every other node moved by less than 5 mV. This is the instant at which two seeds of the supply_good block bench stopped (section 42), and nothing in the circuit ran away up to it. Run again to 175 us, the deck went through with XSPICE's own truncation tolerance (xtrtol = 1) and with 20 fF on GOOD in place of 5 fF. At reltol = 1e-5 it stopped elsewhere, with a time reversal in d_cosim. A stop that a tighter truncation tolerance removes, and that moves with 15 fF on one node, is numerical, so the VDDD deck keeps the tolerance that XSPICE sets, and the circuit is unchanged. Run whole at ss_cold in 500 s of one core, HOLD rose, VSOFT was clamped, a full ramp of 101 clocks followed and VSOFT landed at 799.77 mV (`signoff sim` outside CI, on commit 5ac6965).
+The dip bench got a third deck, benches/dip_vddd.sp, in which VDDD falls to 0.5 V for 1.5 us in the middle of the ramp with the edges of the VDDA dip. Under `signoff sim` at ss_cold, with the extracted core and the xtrtol = 3 and default solver that the whole-IP decks then used, it stopped on a too small step (1.25e-19 s) at 153.37 us, 0.37 us after VDDD returned. Every node was saved from 150 us on. In the last 120 ns supply_good's DN fell from 2.39 to 1.27 V as XMV turned on, and GOOD had risen only 9 mV, while every other node moved by less than 5 mV. This is the instant at which two seeds of the supply_good block bench stopped (section 42), and nothing in the circuit ran away up to it. Run again to 175 us, the deck went through with XSPICE's own truncation tolerance (xtrtol = 1) and with 20 fF on GOOD in place of 5 fF. At reltol = 1e-5 it stopped elsewhere, with a time reversal in d_cosim. A stop that a tighter truncation tolerance removes, and that moves with 15 fF on one node, is numerical, so the circuit was left as it was.
+
+The CI run of commit 9945d19 ran the deck with xtrtol = 1 and with KLU, which the channel decks had then taken (section 47). It went through at ss_cold, but at tt and ff_hot d_cosim reported a time reversal 151.495 us into the run, as SGOOD_D fell with VDDD through the input bridge's threshold. Icarus had been run to the bridge's output event, 1 ns after the crossing, and ngspice then rejected the analog step and went back by 0.4 to 0.8 ns. The same report came with the default solver and xtrtol = 1 at tt and ff_hot, and with KLU and xtrtol = 3 at tt, so it follows the bridge and not the settings. With the input bridge's delay at 1 ps, the least that XSPICE takes, the deck ran through at tt with xtrtol = 1 and with xtrtol = 3. The input bridge now has that delay, and the VDDD deck takes the settings of the other whole-IP decks (xtrtol = 3 and KLU). Outside CI, with those settings and the three drawn blocks extracted, HOLD rose, VSOFT was clamped and a full ramp of 101 clocks followed at all three corners, and VSOFT landed at 799.74 mV (tt), 799.77 mV (ss_cold) and 799.72 mV (ff_hot), from the run folders of that CI run with the deck's options and the bridge's delay changed.
 
 ## 44. Drawn divider
 
@@ -271,4 +273,8 @@ With the pair's twelve dummies on TAIL, which floats while RUN is low, 16 of the
 
 ## 47. Channel benches slowed by the extracted divider
 
-With the three blocks extracted, one steps run at ss_cold took 152 s against 35 s with the schematic divider and buffer, the stability bench 87 s, and the ramp at ff_hot 307 s against 238 s. The divider alone accounted for most of it (83 s of steps). Magic extracts each rppd body as a net of its own, tied only through about 2.8 fF to VSS and smaller couplings to its neighbours, and signoff gives each such net 1e15 ohm to ground, so the divider adds 69 nets meshed by 535 capacitors. ngspice's rusage showed the same 6,100 time points and 18,000 iterations with and without those nets, but 23,000 non-zeroes after fill-in against 6,200, and 98 s of LU factoring against 10 s, with the default Sparse solver's ordering. With KLU the same steps run took 35 s (5,800 non-zeroes after fill-in and 2.8 s of factoring) and VSOFT differed by under 0.04 mV, the stability run took 21 s with the same figures to 0.001 degree, and the ramp at ff_hot 258 s with the same figures. The transient and AC decks of the channel (ramp, steps, pgood, psrr, stability, startup and dip) now select KLU. The noise and model benches keep the default solver, because KLU breaks .noise, and their minutes were raised to 4 and 10 after a noise run of 42 s and a model run of 123 s at ss_cold.
+With the three blocks extracted, one steps run at ss_cold took 152 s against 35 s with the schematic divider and buffer, the stability bench 87 s, and the ramp at ff_hot 307 s against 238 s. The divider alone accounted for most of it (83 s of steps). Magic extracts each rppd body as a net of its own, tied only through about 2.8 fF to VSS and smaller couplings to its neighbours, and signoff gives each such net 1e15 ohm to ground, so the divider adds 69 nets meshed by 535 capacitors. ngspice's rusage showed the same 6,100 time points and 18,000 iterations with and without those nets, but 23,000 non-zeroes after fill-in against 6,200, and 98 s of LU factoring against 10 s, with the default Sparse solver's ordering. With KLU the same steps run took 35 s (5,800 non-zeroes after fill-in and 2.8 s of factoring) and VSOFT differed by under 0.04 mV, the stability run took 21 s with the same figures to 0.001 degree, and the ramp at ff_hot 258 s with the same figures. The transient and AC decks of the channel (ramp, steps, psrr, stability, startup and dip) now select KLU. The model bench runs its noise analyses with the default solver, because KLU breaks .noise, and then selects KLU for its transient, which took its ss_cold run from 123 s to 58 s with the same figures. The noise bench keeps the default solver, and its minutes were raised to 4 after a 42 s run at ss_cold.
+
+In the CI run of commit 9945d19 the pgood bench also took KLU, and seed 1 at ss_cold of the comparator's own configuration stopped on a too small step at the rising trip (103.7 us), where the default solver gave 643.9 mV like its neighbours. The pgood bench keeps the default solver. Its print step, which bounds the time step, went from 50 to 200 ns, which is 0.2 mV of the 1 mV/us sense ramp. On that seed a run took 14.5 s in place of 31.1 s, and both trips moved by less than 0.03 mV.
+
+That CI run took 1859 s on 8 cores, over the 30 minutes that CI is allowed. The cores were busy to its end, so the run was bound by its total CPU time and not by one bench, and about 350 process-minutes of runs were counted from the run folders against 190 before this work. The pgood bench at half its steps and the model bench's transient on KLU are the two savings above.
