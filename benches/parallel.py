@@ -75,17 +75,24 @@ def write_deck(deck, folder, header, netlist):
     return run
 
 
+# The first deck of a bench is its longest. The others run at a lower
+# priority, so that on a loaded machine they do not finish early and leave
+# the first to end the bench alone.
+LATER_DECK_NICE = 2
+
+
 def run_all(decks, place, header, netlist):
     """Start every deck, wait for all, and raise on the first that failed."""
     runs = []
-    for deck in decks:
+    for index, deck in enumerate(decks):
         folder = place / deck.stem
         folder.mkdir(parents=True, exist_ok=True)
         run = write_deck(deck, folder, header, netlist)
         log = open(folder / "run.log", "w")
+        nice = LATER_DECK_NICE if index else 0
         runs.append((deck, folder, log, subprocess.Popen(
             ["ngspice", "-b", str(run)], cwd=folder, stdout=log, stderr=subprocess.STDOUT,
-            stdin=subprocess.DEVNULL)))
+            stdin=subprocess.DEVNULL, preexec_fn=lambda: os.nice(nice))))
     failures = []
     for deck, folder, log, process in runs:
         code = process.wait()

@@ -54,9 +54,9 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save v(inp) v(pgood) v(vdda)
-* 200 ns steps are 0.2 mV of the sense ramp, and a run takes half the
+* 500 ns steps are 0.5 mV of the sense ramp, and a run takes 40% of the
 * time of 50 ns steps with the trips within 0.03 mV
-tran 200n 330u
+tran 500n 330u
 let half = 0.5 * v(vdda)[0]
 meas tran t_rise when v(pgood)=$&half rise=1
 meas tran t_fall when v(pgood)=$&half fall=1

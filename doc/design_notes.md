@@ -275,6 +275,6 @@ With the pair's twelve dummies on TAIL, which floats while RUN is low, 16 of the
 
 With the three blocks extracted, one steps run at ss_cold took 152 s against 35 s with the schematic divider and buffer, the stability bench 87 s, and the ramp at ff_hot 307 s against 238 s. The divider alone accounted for most of it (83 s of steps). Magic extracts each rppd body as a net of its own, tied only through about 2.8 fF to VSS and smaller couplings to its neighbours, and signoff gives each such net 1e15 ohm to ground, so the divider adds 69 nets meshed by 535 capacitors. ngspice's rusage showed the same 6,100 time points and 18,000 iterations with and without those nets, but 23,000 non-zeroes after fill-in against 6,200, and 98 s of LU factoring against 10 s, with the default Sparse solver's ordering. With KLU the same steps run took 35 s (5,800 non-zeroes after fill-in and 2.8 s of factoring) and VSOFT differed by under 0.04 mV, the stability run took 21 s with the same figures to 0.001 degree, and the ramp at ff_hot 258 s with the same figures. The transient and AC decks of the channel (ramp, steps, psrr, stability, startup and dip) now select KLU. The model bench runs its noise analyses with the default solver, because KLU breaks .noise, and then selects KLU for its transient, which took its ss_cold run from 123 s to 58 s with the same figures. The noise bench keeps the default solver, and its minutes were raised to 4 after a 42 s run at ss_cold.
 
-In the CI run of commit 9945d19 the pgood bench also took KLU, and seed 1 at ss_cold of the comparator's own configuration stopped on a too small step at the rising trip (103.7 us), where the default solver gave 643.9 mV like its neighbours. The pgood bench keeps the default solver. Its print step, which bounds the time step, went from 50 to 200 ns, which is 0.2 mV of the 1 mV/us sense ramp. On that seed a run took 14.5 s in place of 31.1 s, and both trips moved by less than 0.03 mV.
+In the CI run of commit 9945d19 the pgood bench also took KLU, and seed 1 at ss_cold of the comparator's own configuration stopped on a too small step at the rising trip (103.7 us), where the default solver gave 643.9 mV like its neighbours. The pgood bench keeps the default solver. Its print step, which bounds the time step, went from 50 to 500 ns, which is 0.5 mV of the 1 mV/us sense ramp. On that seed a run took 11.7 s in place of 31.1 s, and both trips moved by less than 0.03 mV.
 
-That CI run took 1859 s on 8 cores, over the 30 minutes that CI is allowed. The cores were busy to its end, so the run was bound by its total CPU time and not by one bench, and about 350 process-minutes of runs were counted from the run folders against 190 before this work. The pgood bench at half its steps and the model bench's transient on KLU are the two savings above.
+That CI run took 1859 s on 8 cores, over the 30 minutes that CI is allowed, and about 350 process-minutes of runs were counted from its run folders against 190 before this work. The CI run of commit e0f931e, with the model bench's transient on KLU and the pgood bench at 200 ns, passed but took 1864 s, with 12,929 s of user CPU time. Its cores were busy until the dip bench, which signoff starts last because its rows are the project's own, had run its three shorter decks, and then the three dip_done decks ran alone for 140 s. A model of the run's schedule, with each run's CPU time measured on an idle machine, put the floor at about 1,700 s. Three changes were made. The pgood bench went to 500 ns. benches/parallel.py starts the first deck of a bench, which is its longest (dip_done, and startup with VDDD first), at the normal priority and the others at nice 2, so that the decks of one corner end together. The own row dac_compliance is judged on the steps bench's 20 seeds at the three corners, as the locked step rows are, which is a stricter row and saves the bench's three runs without seeds.
