@@ -26,66 +26,88 @@ The cells are listed below, one file each in cells/.
 
 | Cell | Contents |
 |---|---|
-| divider | 60 equal rppd units from VBG, VREF at 40/60, VPG at 32/60, VPGL at 31/60, cap_cmim filter |
-| vref_buffer | PMOS-input folded cascode, PMOS output stage, compensation returned through the NMOS cascode |
+| divider | 60 equal rppd units from VBG, VREF at 40/60, VPG at 32/60, VPGL at 31/60, cap_cmim filter, drawn by layout/divider.py |
+| vref_buffer | PMOS-input folded cascode, PMOS output stage, compensation returned through the NMOS cascode, drawn by layout/vref_buffer.py |
 | bias | cascoded NMOS reference from IREF, IBUF and ICMP copies, IDAC, VBN helper follower, VBC replica, PMOS mirror line VBP |
 | dac_core | 127 unit sinks and 4 reference units of 10u/10u, each its own instance, 64 dummies, RS, drawn by layout/dac_core.py |
 | dac_switch | one cascode per bit, steering pairs to VSOFT or DUMP, DUMP follower, VSOFT clamp and filter |
 | level_shifter | cross-coupled latch from VDDD to VDDA, forced to 0 by HOLD |
-| pgood_comp | PMOS-input comparator whose reference moves from VPG to VPGL once PGOOD is high |
+| pgood_comp | PMOS-input comparator whose reference moves from VPG to VPGL once PGOOD is high, drawn by layout/pgood_comp.py |
 | supply_good | holds every level shifter at 0 until VDDA and VDDD are both up, SGOOD_D low while HOLD is high |
-| divra_channel | the channel with its level shifters and the estimated wire loads of the nets outside the core |
+| divra_channel | the channel with its level shifters and the estimated wire loads of the nets between blocks |
 | divra | the channel and the sequencer (rtl/sequencer.sv) in ngspice's d_cosim |
 
 ## 2. Results
 
-Every figure below was made by the CI run of commit 430527e: `.ci/run`, which calls `make test`, on a clean clone with an empty HOME, on 8 cores, in 1388 s. `signoff run signoff/divra.toml` judges the channel at the three corners of the specification: tt (3.3 V, 27 C), ss_cold (3.0 V, -40 C, wcs passives) and ff_hot (3.6 V, 125 C, bcs passives). Rows marked with 20 seeds are the worst over 20 fixed-seed mismatch runs at each corner, and the others are the worst over the three corners. The worst value and the corner where it fell are given; the datasheet, doc/datasheet.md, gives each row at every corner. Every bench that holds the DAC core simulates its extracted layout (capacitance only) and every other block as its schematic, while the pgood bench holds no core. The model rows come from the channel model fitted to a run of the same circuit at each corner, and the logic and flow rows are judged once. Both configurations ended in SIGNOFF PASS. signoff/divra.toml caught its two planted faults (the prescaler restarting at one, caught by the logic bench, and the corner dummies of the drawn core dealt to bits 5 and 6, caught by the model bench). signoff/dac_core.toml, whose row is the last one below, passed DRC with zero errors and LVS, and caught its two (a unit's drain moved to the next bit line, caught by LVS, and bit 3's steering gates swapped, caught by its row). VSOFT of the typical ramp is shown below, plotted by measure/plot.py from the ramp bench at tt of `make ramp` on the same commit.
+Every figure below was made by the CI run of commit 668928a: `.ci/run`, which calls `make test`, on a clean clone with an empty HOME, on 8 cores, in 1746 s (12,686 s of user CPU time). `signoff run signoff/divra.toml` judges the channel at the three corners of the specification: tt (3.3 V, 27 C), ss_cold (3.0 V, -40 C, wcs passives) and ff_hot (3.6 V, 125 C, bcs passives). Rows marked with 20 seeds are the worst over 20 fixed-seed mismatch runs at each corner, and the others are the worst over the three corners. The worst value and the corner where it fell are given; the datasheet, doc/datasheet.md, gives each row at every corner. The Simulated column names the drawn blocks that each bench holds, each simulated as its extracted layout (capacitance only), with every other block as its schematic. The model rows come from the channel model fitted to a run of the same circuit at each corner, and the logic and flow rows are judged once.
+
+All five configurations ended in SIGNOFF PASS, and each caught its planted faults. signoff/divra.toml caught three: the prescaler restarting at one (logic bench), the corner dummies of the drawn core dealt to bits 5 and 6, and a cascode of dac_switch sized at a tenth of its width (both model bench). signoff/dac_core.toml caught a unit's drain moved to the next bit line (LVS) and bit 3's steering gates swapped (its row). The divider's configuration caught VPG taken one unit high, the buffer's the mirror's diode drain wired to the cascode reference, and the comparator's a half of the input pair placed in the other device's site, all three by LVS. Each drawn block passed the kit's DRC with zero errors and LVS, and its own row is one of the last four below. VSOFT of the typical ramp is shown below, plotted by measure/plot.py from the ramp bench at tt of `make ramp`, run on a fresh clone of commit 87d6d44 with an empty HOME.
 
 ![VSOFT against time, ramp bench at tt](doc/ramp_tt.png)
 
 | Row | Bench | Limit | Worst | At | Simulated | Status |
 |---|---|---|---|---|---|---|
-| Whole ramp, 100 steps of one clock | ramp | 247.5 to 252.5 us, tt | 250.1 us | tt | extracted core | met |
-| VSOFT at the end of the whole ramp | ramp | 790 to 810 mV | 799.7 mV | ff_hot | extracted core | met |
-| Step error 1 us after each edge, RELEASE to DONE | ramp | at most 1 mV | 0.1542 mV | ff_hot | extracted core | met |
-| Overshoot at the end of the ramp | ramp | at most 2 mV | 0.3514 mV | ff_hot | extracted core | met |
-| Quiescent current after the ramp | ramp | at most 80 uA, tt | 42.12 uA | tt | extracted core | met |
-| Glitch within 1 us of each edge, START to DONE (own row) | ramp | at most 8 mV | 5.882 mV | ff_hot | extracted core | met |
-| Undershoot after the last step (own row) | ramp | at most 2 mV | 0.519 mV | ff_hot | extracted core | met |
-| Rising edges of PGOOD in one ramp (own row) | ramp | exactly 1 | 1 | every corner | extracted core | met |
-| VSOFT at PGOOD's rise in the ramp (own row) | ramp | 628 to 652 mV | 646.2 mV | tt | extracted core | met |
-| Final VSOFT, 20 seeds | steps | 790 to 810 mV | 797.5 mV | ff_hot | extracted core | met |
-| Smallest step above 0.4 V, 20 seeds | steps | at least 4 mV | 6.705 mV | ff_hot | extracted core | met |
-| Largest step above 0.4 V, 20 seeds | steps | at most 12 mV | 9.793 mV | ss_cold | extracted core | met |
-| VSOFT at the first code, 20 seeds | steps | at most 300 mV | 145.2 mV | ff_hot | extracted core | met |
-| DAC compliance (own row) | steps | at most 400 mV | 261.3 mV | ff_hot | extracted core | met |
-| Rising PGOOD trip, 20 seeds | pgood | 628 to 652 mV | 642.7 mV | tt | schematic | met |
-| Rejection of 400 kHz VDDA ripple | psrr | at least 20 dB | 63.21 dB | ff_hot | extracted core | met |
-| Buffer phase margin, CODE 0 and 100 | stability | at least 50 deg | 73.25 deg | ff_hot | extracted core | met |
-| Buffer unity-gain frequency (own row) | stability | at least 5 MHz | 8.625 MHz | ff_hot | extracted core | met |
-| VBN helper phase margin (own row) | stability | at least 50 deg | 66.82 deg | ss_cold | extracted core | met |
-| VSOFT at the first code after power-up | startup | at most 300 mV | 146.4 mV | ff_hot | extracted core | met |
-| VSOFT after the ramp, after power-up | startup | 790 to 810 mV | 799.7 mV | ff_hot | extracted core | met |
-| Rise of VSOFT within a clock of a VDDA dip (own row) | dip | at most 12 mV | 0 mV | every corner | extracted core | met |
-| Clocks of the ramp after a dip, RELEASE to DONE (own row) | dip | exactly 101 | 101 | every corner | extracted core | met |
-| VSOFT after the ramp that follows a dip (own row) | dip | 790 to 810 mV | 799.7 mV | ff_hot | extracted core | met |
-| Model against transistors, every code above 0.4 V | model | at most 2 mV | 0.0593 mV | tt | model of the extracted core | met |
+| Final VSOFT, 20 seeds | steps | 790 to 810 mV | 796 mV | ff_hot | extracted core, divider, buffer | met |
+| Smallest step above 0.4 V, 20 seeds | steps | at least 4 mV | 6.965 mV | ff_hot | extracted core, divider, buffer | met |
+| Largest step above 0.4 V, 20 seeds | steps | at most 12 mV | 9.645 mV | ss_cold | extracted core, divider, buffer | met |
+| VSOFT at the first code, 20 seeds | steps | at most 300 mV | 146.7 mV | ff_hot | extracted core, divider, buffer | met |
+| Rising PGOOD trip, 20 seeds | pgood | 628 to 652 mV | 644.1 mV | tt | extracted divider, comparator | met |
+| Step error 1 us after each edge, RELEASE to DONE | ramp | at most 1 mV | 0.1456 mV | ff_hot | extracted core, divider, buffer, comparator | met |
+| Overshoot at the end of the ramp | ramp | at most 2 mV | 0.35 mV | ff_hot | extracted core, divider, buffer, comparator | met |
+| Rejection of 400 kHz VDDA ripple | psrr | at least 20 dB | 59.69 dB | ff_hot | extracted core, divider, buffer, comparator | met |
+| Quiescent current after the ramp | ramp | at most 80 uA | 42.12 uA | tt | extracted core, divider, buffer, comparator | met |
+| Whole ramp, 100 steps of one clock | ramp | 247.5 to 252.5 us | 250.1 us | tt | extracted core, divider, buffer, comparator | met |
+| VSOFT at the end of the whole ramp | ramp | 790 to 810 mV | 799.7 mV | ff_hot | extracted core, divider, buffer, comparator | met |
+| Buffer phase margin, CODE 0 and 100 | stability | at least 50 deg | 69.95 deg | ff_hot | extracted core, divider, buffer | met |
+| VSOFT at the first code after power-up | startup | at most 300 mV | 146.4 mV | ff_hot | extracted core, divider, buffer, comparator | met |
+| VSOFT after the ramp, after power-up | startup | 790 to 810 mV | 799.7 mV | ff_hot | extracted core, divider, buffer, comparator | met |
+| Model against transistors, every code above 0.4 V | model | at most 2 mV | 0.0592 mV | tt | model of extracted core, divider, buffer | met |
 | Sequencer testbench failures | logic | 0 | 0 | once | RTL in Icarus | met |
 | Unknown outputs after reset | logic | 0 | 0 | once | RTL in Icarus | met |
 | DRC, antenna and unrouted nets of the sequencer | flow | 0 | 0 | once | stock OpenROAD flow | met |
 | Worst slack, slow corner, 5% derate | flow | at least 0 ns | 0.2773 ns | once | stock OpenROAD flow | met |
 | Worst slack, fast corner, 5% derate | flow | at least 0 ns | 0.1162 ns | once | stock OpenROAD flow | met |
-| Monotonic model ramps, 3 seeded runs of 1000, stretch | model | at least 99% | 100% | tt | model of the extracted core | met |
-| Integrated VSOFT noise, 1 Hz to 1 MHz, stretch | noise | at most 100 uV | 159.1 uV | ff_hot | extracted core | missed |
+| Monotonic model ramps, 3 seeded runs of 1000, stretch | model | at least 99 % | 100 % | tt | model of extracted core, divider, buffer | met |
+| Integrated VSOFT noise, 1 Hz to 1 MHz, stretch | noise | at most 100 uV | 159.1 uV | ff_hot | extracted core, divider, buffer, comparator | missed |
+| VBN helper phase margin (own row) | stability | at least 50 deg | 66.82 deg | ss_cold | extracted core, divider, buffer | met |
+| DAC compliance, 20 seeds (own row) | steps | at most 400 mV | 263.2 mV | ff_hot | extracted core, divider, buffer | met |
+| Buffer unity-gain frequency (own row) | stability | at least 5 MHz | 8.077 MHz | ff_hot | extracted core, divider, buffer | met |
+| Glitch within 1 us of each edge, START to DONE (own row) | ramp | at most 8 mV | 5.76 mV | ff_hot | extracted core, divider, buffer, comparator | met |
+| Undershoot after the last step (own row) | ramp | at most 2 mV | 0.5182 mV | ff_hot | extracted core, divider, buffer, comparator | met |
+| Rising edges of PGOOD in one ramp (own row) | ramp | exactly 1 | 1 | every corner | extracted core, divider, buffer, comparator | met |
+| VSOFT at PGOOD's rise in the ramp (own row) | ramp | 628 to 652 mV | 647.6 mV | tt | extracted core, divider, buffer, comparator | met |
+| Rise of VSOFT within a clock of a VDDA or VDDD dip (own row) | dip | at most 12 mV | 0.0011 mV | ff_hot | extracted core, divider, buffer, comparator | met |
+| Clocks of the ramp after a dip, RELEASE to DONE (own row) | dip | exactly 101 | 101 | every corner | extracted core, divider, buffer, comparator | met |
+| VSOFT after the ramp that follows a dip (own row) | dip | 790 to 810 mV | 799.7 mV | ff_hot | extracted core, divider, buffer, comparator | met |
+| VDDA at which HOLD falls, 20 seeds (own row) | supply_good | at most 2.95 V | 2.735 V | ss_cold | schematic | met |
+| VDDA at which HOLD rises, 20 seeds (own row) | supply_good | at least 2.1 V | 2.466 V | ff_hot | schematic | met |
 | Largest step, drawn core's own configuration | steps | at most 12 mV | 8.636 mV | ss_cold | extracted core | met |
+| Rising PGOOD trip, 20 seeds, divider's own configuration | pgood | 628 to 652 mV | 643.1 mV | ff_hot | extracted divider | met |
+| Buffer phase margin, buffer's own configuration | stability | at least 50 deg | 69.96 deg | ff_hot | extracted buffer | met |
+| Rising PGOOD trip, 20 seeds, comparator's own configuration | pgood | 628 to 652 mV | 644.1 mV | tt | extracted comparator | met |
 
-The two stretch rows gate nothing. The noise row is missed at CODE = 50, where the four reference units and the bias path that feeds them set the noise; three attempts on the bias cell reached 111.4 uV at best (design notes, section 39). It stands, with that reason, in signoff/pending, which CI prints together with the finds in documents that this project does not edit. The longest benches of that run took 989 s (startup, at ss_cold), 574 s (dip), 409 s (ramp) and 123 s (flow), about 190 process-minutes in all, so on 2 cores CI is expected to take about 100 minutes.
+The two stretch rows gate nothing. The noise row is missed at CODE = 50, where the four reference units and the bias path that feeds them set the noise; three attempts on the bias cell reached 111.4 uV at best (design notes, section 39). It stands, with that reason, in signoff/pending, which CI prints together with the find in documents that this project does not edit. The longest runs of that CI were the dip bench (833 s, three decks side by side), the startup bench (747 s, two decks) and the ramp bench (492 s). The run used 12,686 s of user CPU time, so on 2 cores CI is expected to take about 110 minutes, under its own limit of 120 minutes with little to spare (design notes, section 47). After that run, commit 87d6d44 raised the minutes of the steps benches and of the buffer's stability bench to at least twice their longest runs in it, and changed nothing else that CI runs; that commit was not run through CI again.
 
-## 3. Layout of the DAC core
+## 3. Layout
 
-The DAC core (units, reference units, dummies and RS) is drawn by one KLayout script, layout/dac_core.py, from the kit's PCells, and `make layout` writes build/layout/dac_core.gds. The 13 by 11 matched array has bit 0 at its centre, the four reference units around it, and each other bit in pairs of sites mirrored through the centre, so that every bit's centroid is the array's centre. Twelve spare sites and a ring of 52 units are dummies, a tap row runs under every row of units, and RS is four rppd segments with an end dummy on each side. The core measures 195.5 um by 193.8 um. signoff/dac_core.toml holds it to the kit's DRC deck and to LVS against cells/dac_core.spice, and simulates its extraction (capacitance only), and every bench of signoff/divra.toml that holds the core simulates that extraction too. The picture below is made from the GDS by `make layout-png` (layout/dac_core_png.py).
+Four blocks are drawn, each by one KLayout script in layout/ that places the kit's PCells and joins them with straight Metal1 to Metal3 wires, and `make layout` writes their GDS files into build/layout/. Each block has its own configuration in signoff/, which holds it to the kit's DRC deck and to LVS against its cell in cells/ and judges its locked row on its extraction (capacitance only), and every bench of signoff/divra.toml that holds a drawn block simulates that extraction too. The matching of each block and its size are listed below, with the area that LVS reported in the CI run of commit e0f931e.
+
+| Block | Script | Matching | Size | Area |
+|---|---|---|---|---|
+| dac_core | layout/dac_core.py | 13 by 11 common-centroid array, bit 0 at the centre and every other bit in pairs of sites mirrored through it, the four reference units around bit 0, 64 dummies, a tap row under every row, RS in four rppd segments with an end dummy on each side | 195.5 um by 193.8 um | 37,884 um2 |
+| divider | layout/divider.py | the 60 string units and 3 inner dummies in a 3 by 21 array with an end dummy on each row, folded so that the VREF, VPG and VPGL sections share a centroid with the unit between VPGL and VPG at the centre, the filter capacitor beside it | 105.4 um by 72.6 um | 7,648 um2 |
+| vref_buffer | layout/vref_buffer.py | input pair in two halves each, cross-coupled in a quad inside a ring of dummies in its own tail well, NMOS sinks and PMOS mirror interdigitated with end dummies, Cc, the Miller resistor and the output stage beside them | 84.7 um by 116.9 um | 9,905 um2 |
+| pgood_comp | layout/pgood_comp.py | input pair in two halves each, cross-coupled in a quad inside a ring of dummies in its own tail well, NMOS load interdigitated with end dummies, the ten ICMP mirror units in one row with a dummy at each end | 142.4 um by 48.7 um | 6,932 um2 |
+
+The pictures below are made from the GDS files by `make layout-png` (layout/picture.py, which takes the block's name).
 
 ![The drawn DAC core](doc/dac_core_layout.png)
+
+![The drawn divider](doc/divider_layout.png)
+
+![The drawn reference buffer](doc/vref_buffer_layout.png)
+
+![The drawn PGOOD comparator](doc/pgood_comp_layout.png)
 
 ## 4. Running it
 
@@ -123,7 +145,7 @@ The sources are arranged as follows.
 | rtl/ | sequencer |
 | tb/ | self-checking testbench of the sequencer and its runner (run.sh) |
 | flow/ | stock OpenROAD flow of the sequencer: run.sh, config.mk, SDC and the flow's Tcl hooks |
-| layout/ | KLayout script of the DAC core and its picture |
+| layout/ | KLayout script of each drawn block and the script of their pictures (picture.py) |
 | benches/ | ngspice benches of the sign-off, the side-by-side runner of the startup and dip benches (parallel.py), and block benches in benches/blocks/ |
 | measure/ | post-processors of the benches, with their tests in tests/ |
 | model/ | channel model, its fit to one run of benches/model.sp, its Monte Carlo and the model bench |

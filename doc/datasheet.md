@@ -4,7 +4,7 @@ Divra ramps a regulator reference, VSOFT, from near 0 V to 0.8 V in 100 steps of
 
 ## 1. Function and pins
 
-The IP runs from a 3.0 to 3.6 V analog supply and a 1.08 to 1.32 V logic supply over -40 to 125 C. It takes its reference from a 1.2 V bandgap voltage and a 3.2 uA bias current, and its timing from a 400 kHz clock. A supply-good cell holds every analog control in its safe state until both supplies are up: it releases once VDDA is above a threshold of 2.40 to 2.90 V, with at least 100 mV of hysteresis, and VDDD above 0.77 to 0.98 V (block bench at seven corner crossings, design notes, section 41). PGOOD rises once VSOFT passes 0.64 V, and DONE rises once the ramp has ended.
+The IP runs from a 3.0 to 3.6 V analog supply and a 1.08 to 1.32 V logic supply over -40 to 125 C. It takes its reference from a 1.2 V bandgap voltage and a 3.2 uA bias current, and its timing from a 400 kHz clock. A supply-good cell holds every analog control in its safe state until both supplies are up: it releases once VDDA is above a threshold of 2.40 to 2.90 V, with at least 100 mV of hysteresis, and VDDD above 0.77 to 0.98 V (block bench at seven corner crossings, design notes, section 41). With mismatch, CI holds its release at most 2.95 V and its hold at least 2.1 V over 20 seeds at each of the three corners of section 3. PGOOD rises once VSOFT passes 0.64 V, and DONE rises once the ramp has ended.
 
 The pins are listed below, with the source and load that every testbench uses.
 
@@ -54,44 +54,50 @@ Every row is judged by `signoff run signoff/divra.toml` at the three corners bel
 
 ### 3.2 Characteristics
 
-The table holds every row of the locked specification and the project's own rows of signoff/divra.toml, with the worst figure of each row at each corner. Every figure comes from the CI run of commit 430527e (`.ci/run`, which runs `make test`, on a clean clone with an empty HOME, on 8 cores, in 1388 s), read from its build/signoff/divra/spec/values.csv. Rows marked with 20 seeds are the worst of 20 fixed-seed mismatch runs at each corner. "Extracted core" means the DAC core's extracted layout (capacitance only) with every other block as its schematic; the pgood bench holds no core. The model rows come from the channel model fitted to a run of the same circuit at each corner. The logic and flow rows are judged once ("not judged" at the other corners), as are the iq and ramp_typical rows, which the specification sets at tt, and the monotonic row, which judges three seeded model runs at tt.
+The table holds every row of the locked specification, the project's own rows of signoff/divra.toml and the locked row of each drawn block's own configuration, with the worst figure of each row at each corner. Every figure comes from the CI run of commit 668928a (`.ci/run`, which runs `make test`, on a clean clone with an empty HOME, on 8 cores, in 1746 s), read from the spec/values.csv of each configuration under build/signoff. Rows marked with 20 seeds are the worst of 20 fixed-seed mismatch runs at each corner. The Simulated column names the drawn blocks that each bench holds, each simulated as its extracted layout (capacitance only), with every other block as its schematic. The model rows come from the channel model fitted to a run of the same circuit at each corner. The logic and flow rows are judged once ("not judged" at the other corners), as are the iq and ramp_typical rows, which the specification sets at tt, and the monotonic row, which judges three seeded model runs at tt.
 
 | Parameter (row) | Limit | tt | ss_cold | ff_hot | Simulated | Run |
 |---|---|---|---|---|---|---|
-| Final VSOFT, 20 seeds (final_vsoft) | 790 to 810 mV | 797.6 mV | 797.7 mV | 797.5 mV | extracted core | CI 430527e |
-| Smallest step above 0.4 V, 20 seeds (step_min) | at least 4 mV | 7.034 mV | 7.393 mV | 6.705 mV | extracted core | CI 430527e |
-| Largest step above 0.4 V, 20 seeds (step_max) | at most 12 mV | 9.023 mV | 9.793 mV | 8.262 mV | extracted core | CI 430527e |
-| VSOFT at the first code, 20 seeds (first_code) | at most 300 mV | 115.5 mV | 95.26 mV | 145.2 mV | extracted core | CI 430527e |
-| Rising PGOOD trip, 20 seeds (pgood_rise) | 628 to 652 mV | 642.7 mV | 642.6 mV | 642.7 mV | schematic | CI 430527e |
-| Step error 1 us after each clock edge (settling) | at most 1 mV | 0.0725 mV | 0.1065 mV | 0.1542 mV | extracted core | CI 430527e |
-| Overshoot at the end of the ramp (overshoot) | at most 2 mV | 0.2262 mV | 0.1626 mV | 0.3514 mV | extracted core | CI 430527e |
-| Rejection of 400 kHz VDDA ripple after the ramp (psrr) | at least 20 dB | 64.22 dB | 63.83 dB | 63.21 dB | extracted core | CI 430527e |
-| Quiescent current after the ramp (iq) | at most 80 uA | 42.12 uA | not judged | not judged | extracted core | CI 430527e |
-| Whole ramp, 100 steps of one clock (ramp_typical) | 247.5 to 252.5 us | 250.1 us | not judged | not judged | extracted core | CI 430527e |
-| VSOFT at the end of the whole ramp (ramp_landing) | 790 to 810 mV | 799.7 mV | 799.8 mV | 799.7 mV | extracted core | CI 430527e |
-| Buffer phase margin, CODE = 0 and 100 (phase_margin) | at least 50 deg | 75.02 deg | 76.23 deg | 73.25 deg | extracted core | CI 430527e |
-| VSOFT at the first code after power-up (startup_sink) | at most 300 mV | 114.6 mV | 93.54 mV | 146.4 mV | extracted core | CI 430527e |
-| VSOFT after the ramp, after power-up (startup_final) | 790 to 810 mV | 799.7 mV | 799.8 mV | 799.7 mV | extracted core | CI 430527e |
-| Model against transistors, every code above 0.4 V (model_agreement) | at most 2 mV | 0.0593 mV | 0.0484 mV | 0.046 mV | model of the extracted core | CI 430527e |
-| Sequencer testbench failures (logic_failures) | 0 | 0 | not judged | not judged | RTL in Icarus | CI 430527e |
-| Unknown outputs after reset (logic_unknown) | 0 | 0 | not judged | not judged | RTL in Icarus | CI 430527e |
-| DRC, antenna and unrouted nets of the sequencer (flow_violations) | 0 | 0 | not judged | not judged | stock flow | CI 430527e |
-| Worst slack, slow corner, 5% derate (flow_slack_slow) | at least 0 ns | 0.2773 ns | not judged | not judged | stock flow | CI 430527e |
-| Worst slack, fast corner, 5% derate (flow_slack_fast) | at least 0 ns | 0.1162 ns | not judged | not judged | stock flow | CI 430527e |
-| Monotonic ramps of the model, 3 seeded runs of 1000 ramps, stretch (monotonic_yield) | at least 99 % | 100 % | not judged | not judged | model of the extracted core | CI 430527e |
-| Integrated VSOFT noise, 1 Hz to 1 MHz, stretch (noise) | at most 100 uV | 157 uV | 152.7 uV | 159.1 uV | extracted core | CI 430527e |
-| VBN helper phase margin (helper_phase_margin) | at least 50 deg | 71.21 deg | 66.82 deg | 68.36 deg | extracted core | CI 430527e |
-| DAC compliance (dac_compliance) | at most 400 mV | 220.3 mV | 197.1 mV | 261.3 mV | extracted core | CI 430527e |
-| Buffer unity-gain frequency (buffer_bandwidth) | at least 5 MHz | 10.52 MHz | 12.12 MHz | 8.625 MHz | extracted core | CI 430527e |
-| Glitch within 1 us of each edge, START to DONE (glitch) | at most 8 mV | 2.706 mV | 1.708 mV | 5.882 mV | extracted core | CI 430527e |
-| Undershoot after the last step (undershoot) | at most 2 mV | 0.4514 mV | 0.3933 mV | 0.519 mV | extracted core | CI 430527e |
-| Rising edges of PGOOD in one ramp (pgood_rises) | exactly 1 | 1 | 1 | 1 | extracted core | CI 430527e |
-| VSOFT at PGOOD's rise in the ramp (pgood_in_ramp) | 628 to 652 mV | 646.2 mV | 644.3 mV | 643.3 mV | extracted core | CI 430527e |
-| Rise of VSOFT within a clock of a VDDA dip (dip_rise) | at most 12 mV | 0 mV | 0 mV | 0 mV | extracted core | CI 430527e |
-| Clocks from RELEASE to DONE after a dip (dip_restart) | exactly 101 | 101 | 101 | 101 | extracted core | CI 430527e |
-| VSOFT after the ramp that follows a dip (dip_final) | 790 to 810 mV | 799.7 mV | 799.8 mV | 799.7 mV | extracted core | CI 430527e |
+| Final VSOFT, 20 seeds (final_vsoft) | 790 to 810 mV | 796.2 mV | 796.4 mV | 796 mV | extracted core, divider, buffer | CI 668928a |
+| Smallest step above 0.4 V, 20 seeds (step_min) | at least 4 mV | 7.361 mV | 7.813 mV | 6.965 mV | extracted core, divider, buffer | CI 668928a |
+| Largest step above 0.4 V, 20 seeds (step_max) | at most 12 mV | 8.907 mV | 9.645 mV | 8.169 mV | extracted core, divider, buffer | CI 668928a |
+| VSOFT at the first code, 20 seeds (first_code) | at most 300 mV | 116.8 mV | 96.56 mV | 146.7 mV | extracted core, divider, buffer | CI 668928a |
+| Rising PGOOD trip, 20 seeds (pgood_rise) | 628 to 652 mV | 644.1 mV | 644.1 mV | 644.1 mV | extracted divider, comparator | CI 668928a |
+| Step error 1 us after each clock edge (settling) | at most 1 mV | 0.0215 mV | 0.0782 mV | 0.1456 mV | extracted core, divider, buffer, comparator | CI 668928a |
+| Overshoot at the end of the ramp (overshoot) | at most 2 mV | 0.2256 mV | 0.1614 mV | 0.35 mV | extracted core, divider, buffer, comparator | CI 668928a |
+| Rejection of 400 kHz VDDA ripple after the ramp (psrr) | at least 20 dB | 62.08 dB | 62.85 dB | 59.69 dB | extracted core, divider, buffer, comparator | CI 668928a |
+| Quiescent current after the ramp (iq) | at most 80 uA | 42.12 uA | not judged | not judged | extracted core, divider, buffer, comparator | CI 668928a |
+| Whole ramp, 100 steps of one clock (ramp_typical) | 247.5 to 252.5 us | 250.1 us | not judged | not judged | extracted core, divider, buffer, comparator | CI 668928a |
+| VSOFT at the end of the whole ramp (ramp_landing) | 790 to 810 mV | 799.7 mV | 799.8 mV | 799.7 mV | extracted core, divider, buffer, comparator | CI 668928a |
+| Buffer phase margin, CODE = 0 and 100 (phase_margin) | at least 50 deg | 71.74 deg | 72.88 deg | 69.95 deg | extracted core, divider, buffer | CI 668928a |
+| VSOFT at the first code after power-up (startup_sink) | at most 300 mV | 114.6 mV | 93.54 mV | 146.4 mV | extracted core, divider, buffer, comparator | CI 668928a |
+| VSOFT after the ramp, after power-up (startup_final) | 790 to 810 mV | 799.7 mV | 799.8 mV | 799.7 mV | extracted core, divider, buffer, comparator | CI 668928a |
+| Model against transistors, every code above 0.4 V (model_agreement) | at most 2 mV | 0.0592 mV | 0.0485 mV | 0.046 mV | model of extracted core, divider, buffer | CI 668928a |
+| Sequencer testbench failures (logic_failures) | 0 | 0 | not judged | not judged | RTL in Icarus | CI 668928a |
+| Unknown outputs after reset (logic_unknown) | 0 | 0 | not judged | not judged | RTL in Icarus | CI 668928a |
+| DRC, antenna and unrouted nets of the sequencer (flow_violations) | 0 | 0 | not judged | not judged | stock OpenROAD flow | CI 668928a |
+| Worst slack, slow corner, 5% derate (flow_slack_slow) | at least 0 ns | 0.2773 ns | not judged | not judged | stock OpenROAD flow | CI 668928a |
+| Worst slack, fast corner, 5% derate (flow_slack_fast) | at least 0 ns | 0.1162 ns | not judged | not judged | stock OpenROAD flow | CI 668928a |
+| Monotonic ramps of the model, 3 seeded runs of 1000 ramps, stretch (monotonic_yield) | at least 99 % | 100 % | not judged | not judged | model of extracted core, divider, buffer | CI 668928a |
+| Integrated VSOFT noise, 1 Hz to 1 MHz, stretch (noise) | at most 100 uV | 157 uV | 152.7 uV | 159.1 uV | extracted core, divider, buffer, comparator | CI 668928a |
+| VBN helper phase margin (helper_phase_margin) | at least 50 deg | 71.21 deg | 66.82 deg | 68.36 deg | extracted core, divider, buffer | CI 668928a |
+| DAC compliance, 20 seeds (dac_compliance) | at most 400 mV | 223.2 mV | 203.3 mV | 263.2 mV | extracted core, divider, buffer | CI 668928a |
+| Buffer unity-gain frequency (buffer_bandwidth) | at least 5 MHz | 9.849 MHz | 11.3 MHz | 8.077 MHz | extracted core, divider, buffer | CI 668928a |
+| Glitch within 1 us of each edge, START to DONE (glitch) | at most 8 mV | 2.614 mV | 2.408 mV | 5.76 mV | extracted core, divider, buffer, comparator | CI 668928a |
+| Undershoot after the last step (undershoot) | at most 2 mV | 0.4508 mV | 0.3929 mV | 0.5182 mV | extracted core, divider, buffer, comparator | CI 668928a |
+| Rising edges of PGOOD in one ramp (pgood_rises) | exactly 1 | 1 | 1 | 1 | extracted core, divider, buffer, comparator | CI 668928a |
+| VSOFT at PGOOD's rise in the ramp (pgood_in_ramp) | 628 to 652 mV | 647.6 mV | 644.7 mV | 643.3 mV | extracted core, divider, buffer, comparator | CI 668928a |
+| Rise of VSOFT within a clock of a VDDA or VDDD dip (dip_rise) | at most 12 mV | 0.0007 mV | 0.0006 mV | 0.0011 mV | extracted core, divider, buffer, comparator | CI 668928a |
+| Clocks from RELEASE to DONE after a dip (dip_restart) | exactly 101 | 101 | 101 | 101 | extracted core, divider, buffer, comparator | CI 668928a |
+| VSOFT after the ramp that follows a dip (dip_final) | 790 to 810 mV | 799.7 mV | 799.8 mV | 799.7 mV | extracted core, divider, buffer, comparator | CI 668928a |
+| VDDA at which HOLD falls, 20 seeds (supply_release) | at most 2.95 V | 2.672 V | 2.735 V | 2.624 V | schematic | CI 668928a |
+| VDDA at which HOLD rises, 20 seeds (supply_hold) | at least 2.1 V | 2.543 V | 2.622 V | 2.466 V | schematic | CI 668928a |
+| Largest step, drawn core's own configuration (core_step_max) | at most 12 mV | 8.017 mV | 8.636 mV | 7.449 mV | extracted core | CI 668928a |
+| Rising PGOOD trip, 20 seeds, divider's own configuration (divider_pgood_rise) | 628 to 652 mV | 643.1 mV | 643 mV | 643.1 mV | extracted divider | CI 668928a |
+| Buffer phase margin, buffer's own configuration (buffer_phase_margin) | at least 50 deg | 71.75 deg | 72.89 deg | 69.96 deg | extracted buffer | CI 668928a |
+| Rising PGOOD trip, 20 seeds, comparator's own configuration (comparator_pgood_rise) | 628 to 652 mV | 644.1 mV | 644 mV | 644 mV | extracted comparator | CI 668928a |
 
-Every row is met, except the noise stretch row, which gates nothing (section 6). `signoff run signoff/divra.toml` ended in SIGNOFF PASS in that run, and caught both of its planted faults (the prescaler restarting at one, caught by the logic bench, and the corner dummies of the drawn core dealt to bits 5 and 6, caught by the model bench). The drawn core's own configuration, signoff/dac_core.toml, passed DRC with zero errors and LVS in the same run, caught its two planted faults (a unit's drain moved to the next bit line, caught by LVS, and bit 3's steering gates swapped), and gave a largest step of 8.636 mV at ss_cold against at most 12 mV.
+Every row is met, except the noise stretch row, which gates nothing (section 7). All five configurations ended in SIGNOFF PASS in that run and caught their planted faults, as the README lists them.
 
 The noise rows are the worse of two states, the DONE state and CODE = 50. Each is integrated from the output noise density of .noise, because ngspice has no periodic noise analysis. Its two parts, as the noise bench printed them in the same CI run, are listed below.
 
@@ -123,33 +129,50 @@ Every ramp was monotonic at every corner and DIV setting. DIV sets only how long
 
 ## 4. Typical curves
 
-Every curve is written by `make plots` (measure/curves.py) from the bench runs that it keeps in build/plots, and each title names the bench and corner. The runs were made by `make plots` on commit 430527e, outside CI, with build/plots emptied first.
+Every curve is written by `make plots` (measure/curves.py) from the bench runs that it keeps in build/plots, and each title names the bench and corner. The runs were made by `make plots` on commit 87d6d44, outside CI, with build/plots emptied first.
 
-VSOFT from power-up at the three corners is shown below, from the ramp bench with the extracted core (`signoff sim signoff/divra.toml ramp --corner tt,ss_cold,ff_hot --samples 0`). The right panel shows the last steps and the landing.
+VSOFT from power-up at the three corners is shown below, from the ramp bench with the four drawn blocks extracted (`signoff sim signoff/divra.toml ramp --corner tt,ss_cold,ff_hot --samples 0`). The right panel shows the last steps and the landing.
 
 ![VSOFT against time, ramp bench at tt, ss_cold and ff_hot](ramp_corners.png)
 
-The steps below are VSOFT(CODE - 1) - VSOFT(CODE) for every code, the band being the lowest and highest of 9 mismatch samples at tt (steps bench, extracted core, `--corner tt --samples 9`). The limits of 4 and 12 mV apply where VSOFT is above 0.4 V (shaded). Near CODE = 100 the unit sinks are in triode, so the first steps are smaller.
+The steps below are VSOFT(CODE - 1) - VSOFT(CODE) for every code, the band being the lowest and highest of 9 mismatch samples at tt (steps bench, extracted core, divider and buffer, `--corner tt --samples 9`). The limits of 4 and 12 mV apply where VSOFT is above 0.4 V (shaded). Near CODE = 100 the unit sinks are in triode, so the first steps are smaller.
 
 ![Step size against code, steps bench at tt](steps_tt.png)
 
-PGOOD against its input on a 1 mV/us ramp up and down is shown below (pgood bench at tt, schematic). It rises at 641.0 mV and falls at 618.3 mV.
+PGOOD against its input on a 1 mV/us ramp up and down is shown below (pgood bench at tt, extracted divider and comparator). The bench printed a rise at 642.9 mV and a fall at 616.5 mV.
 
 ![PGOOD hysteresis, pgood bench at tt](pgood_tt.png)
 
-The buffer's loop gain with RS, the DAC and the load, broken by Tian's probe, is shown below at CODE = 0 and CODE = 100 (stability bench at tt, extracted core).
+The buffer's loop gain with RS, the DAC and the load, broken by Tian's probe, is shown below at CODE = 0 and CODE = 100 (stability bench at tt, extracted core, divider and buffer).
 
 ![Buffer loop gain and phase, stability bench at tt](stability_tt.png)
 
-The output noise density of VSOFT in the DONE state and at CODE = 50 is shown below (noise bench at tt, extracted core).
+The output noise density of VSOFT in the DONE state and at CODE = 50 is shown below (noise bench at tt, four drawn blocks extracted).
 
 ![VSOFT noise density, noise bench at tt](noise_tt.png)
 
-The drawn DAC core is shown below, as `make layout-png` draws it from build/layout/dac_core.gds.
+## 5. Layout
+
+Four blocks are drawn from the kit's PCells, each by one KLayout script in layout/, and every bench that holds one of them simulates its extraction (capacitance only). The others (bias, dac_switch, level_shifter and supply_good) are schematics. Each drawn block passed the kit's DRC with zero errors and LVS against its cell in the CI run of commit 668928a, which also gives the areas below.
+
+| Block | Matching | Size | Area |
+|---|---|---|---|
+| dac_core | 13 by 11 common-centroid array of 10u/10u units, bit 0 at the centre, the other bits in mirrored pairs, 64 dummies, RS in four segments with end dummies | 195.5 um by 193.8 um | 37,884 um2 |
+| divider | 60 rppd units and 3 inner dummies in a 3 by 21 array with end dummies, folded so that the VREF, VPG and VPGL sections share a centroid, filter capacitor beside it | 105.4 um by 72.6 um | 7,648 um2 |
+| vref_buffer | input pair as a common-centroid quad with a ring of dummies, NMOS sinks and PMOS mirror interdigitated, Cc, Miller resistor and output stage beside them | 84.7 um by 116.9 um | 9,905 um2 |
+| pgood_comp | input pair as a common-centroid quad with a ring of dummies, NMOS load interdigitated, the ten ICMP mirror units in one row | 142.4 um by 48.7 um | 6,932 um2 |
+
+The four blocks are shown below, as `make layout-png` draws them from build/layout.
 
 ![The drawn DAC core](dac_core_layout.png)
 
-## 5. Current consumption
+![The drawn divider](divider_layout.png)
+
+![The drawn reference buffer](vref_buffer_layout.png)
+
+![The drawn PGOOD comparator](pgood_comp_layout.png)
+
+## 6. Current consumption
 
 The supply current is the sum of the currents into VDDA, VDDD, IREF and VBG. In OFF it is that of the divider, the IREF input and supply_good, 8.6 uA at tt (at 15 and at 20 us of the tt run below, after the supplies are up and before START). During the ramp the DAC's 127 units carry their full current, steered either to VSOFT or to DUMP, and the DUMP follower and the VBN helper are on. After the ramp the sink, the follower and the helper are off. The means below come from the ramp bench runs of section 4, over the RAMP state and over the last 10 us of each run.
 
@@ -163,21 +186,19 @@ The quiescent current row (iq) is judged at tt only, against 80 uA. The current 
 
 ![Supply current, ramp bench at tt, ss_cold and ff_hot](current_corners.png)
 
-## 6. What was not verified
+## 7. What was not verified
 
 The following was not verified, or was verified only in part. Rows that are still missed stand in signoff/pending with their reasons.
 
 - The noise stretch row is missed at CODE = 50 (152.7 to 159.1 uV against 100 uV), while the DONE state stays at 51.1 uV or less. The four reference units and the bias path that feeds them set it, and the DAC copies their noise to the code's units at CODE/4. Three attempts on the bias cell reached 111.4 uV at best (design notes, section 39), and only more reference units or a filter switched in after START, both changes of the architecture, would reach 100 uV.
 - Noise is estimated from .noise at two static states, because ngspice has no periodic noise analysis and its devices are silent in transient. Noise folded by the clocked steering and by the sequencer's edges is not included. The testbench's VBG and IREF are noiseless apart from their 100 ohm and 10 Mohm source resistances, so the noise of the bandgap and of the current reference adds to these figures. The thermal noise of the kit's rppd and of NMOS and PMOS on switches was checked against 4kTR by `make noise-check` at tt and by the `make crossings` run of design notes, section 33, at the seven crossings, with ratios of 1.000 to 1.013.
-- At ss_cold the noise bench's DONE state finds its operating point only through ngspice's transient fallback. The same state wired as in the psrr bench converges and gives the same integrated noise.
 - The whole IP was run only at tt, ss_cold and ff_hot. Each block's shortest bench was run once at seven crossings of MOS corner, supply, temperature and passives (design notes, section 33), and no whole-IP bench was run at a crossing.
-- supply_good releases HOLD at 2.402 to 2.897 V over the crossings, inside the architecture's 2.4 to 2.9 V by 2.5 and 2.8 mV. Two stacked MOS thresholds spread 0.49 V over the kit's corners, so the cell is centred in the window, and 20 mismatch seeds at each end crossing spread it by 1.3 and 1.5 mV (standard deviation). A part at the worst crossing and two standard deviations of mismatch may release a few millivolts outside the window. No CI bench holds supply_good with mismatch, and the near-threshold dip of design review finding DR-14 was not run again on the present sizes (design notes, section 41).
+- supply_good releases HOLD at 2.402 to 2.897 V over the crossings, inside the architecture's 2.4 to 2.9 V by 2.5 and 2.8 mV (block bench outside CI, design notes, section 41). Two stacked MOS thresholds spread 0.49 V over the kit's corners, so the cell is centred in the window, and 20 mismatch seeds at each end crossing spread it by 1.3 and 1.5 mV (standard deviation). A part at the worst crossing and two standard deviations of mismatch may release a few millivolts outside the window. CI holds supply_good with 20 seeds at the three corners only, against the project's own rows of at most 2.95 V for the release and at least 2.1 V for the hold. The near-threshold dip of design review finding DR-14 was not run again on the present sizes.
 - Every whole-IP bench runs with DIV = 0. The ramps of 500 us to 2 ms were simulated only in the sequencer's testbench, at every DIV, and in the model, where a longer hold changes no step because the model's step settles within one clock.
 - The sequencer is simulated as its RTL, in Icarus and through ngspice's d_cosim in the whole-IP benches. The stock flow places and routes it and reports its slack, but its netlist after the flow is not simulated, its layout is not merged with the analog cells, and the flow's own LVS fails as installed and was not run.
-- Only the DAC core is drawn. Every other block is simulated as its schematic with estimated wire loads on the nets outside the core.
-- The DAC core is extracted with capacitance only, by signoff's extractor alone. Wire resistance inside the core is not simulated, and the 2.0 pF that the extraction gives VBN to VSS has not been confirmed by a second extractor.
-- Divra Architecture, section 5.2, budgets the buffer offset with A_VT for the pair, but the kit draws A_VT for each device, so its 5.0 mV row is optimistic. The buffer measured 3.5 to 3.9 mV at three sigma over 20 seeds (design notes, section 12).
+- Four blocks are drawn (dac_core, divider, vref_buffer and pgood_comp). bias, dac_switch, level_shifter and supply_good are simulated as their schematics, with estimated wire loads on the nets between blocks.
+- The drawn blocks are extracted with capacitance only, by signoff's extractor alone. Wire resistance inside them is not simulated, and the 2.0 pF that the extraction gives the core's VBN to VSS has not been confirmed by a second extractor. The extractor gives each rppd body a net of its own, tied to nothing but about 2.8 fF to VSS and small couplings, so that capacitance does not load the resistors' ends as it would in silicon (design notes, section 47).
 - Rows without seeds (settling, overshoot, glitch, psrr, stability, startup and dip) were judged without mismatch. The glitch at ff_hot was also run over four mismatch seeds outside CI (5.5 to 6.2 mV, design review, finding DR-15).
-- In 11 of the steps bench's 20 seeds at ss_cold and 2 at tt in the CI run of 430527e, the operating point converged only through ngspice's transient fallback. The bench reads nothing before every block is enabled, but the node that fails was not found.
+- In the CI run of 668928a the operating point converged only through ngspice's transient fallback in 18 of the steps bench's 20 seeds at tt and in all 20 at ss_cold (against 2 and 11 in the CI run of 430527e, with the schematic divider and buffer), and in 1 and 14 seeds of the pgood bench at tt and ss_cold. The steps bench reads nothing before every block is enabled, and the pgood trip is read about 100 us after RUN rises. In the pgood bench the fallback was traced to the comparator's pair dummies on TAIL, which floats while RUN is low (design notes, section 46); in the steps bench the node that fails was not found.
 - The pgood bench holds the divider, bias and comparator without the DAC core, and the steps bench leaves the comparator out, so PGOOD's trip under mismatch is judged without the rest of the channel.
-- The model's unit spread comes from the kit's mismatch data in a run without seeds and from the seeded run's seven bit errors, not from the 131 units one by one, because the extracted core's units cannot be probed singly (signoff/pending, find:model_inputs).
+- The model's unit spread comes from the kit's mismatch data in a run without seeds and from the seeded run's seven bit errors, not from the 131 units one by one, because the extracted core's units cannot be probed singly.

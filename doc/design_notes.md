@@ -277,4 +277,4 @@ With the three blocks extracted, one steps run at ss_cold took 152 s against 35 
 
 In the CI run of commit 9945d19 the pgood bench also took KLU, and seed 1 at ss_cold of the comparator's own configuration stopped on a too small step at the rising trip (103.7 us), where the default solver gave 643.9 mV like its neighbours. The pgood bench keeps the default solver. Its print step, which bounds the time step, went from 50 to 500 ns, which is 0.5 mV of the 1 mV/us sense ramp. On that seed a run took 11.7 s in place of 31.1 s, and both trips moved by less than 0.03 mV.
 
-That CI run took 1859 s on 8 cores, over the 30 minutes that CI is allowed, and about 350 process-minutes of runs were counted from its run folders against 190 before this work. The CI run of commit e0f931e, with the model bench's transient on KLU and the pgood bench at 200 ns, passed but took 1864 s, with 12,929 s of user CPU time. Its cores were busy until the dip bench, which signoff starts last because its rows are the project's own, had run its three shorter decks, and then the three dip_done decks ran alone for 140 s. A model of the run's schedule, with each run's CPU time measured on an idle machine, put the floor at about 1,700 s. Three changes were made. The pgood bench went to 500 ns. benches/parallel.py starts the first deck of a bench, which is its longest (dip_done, and startup with VDDD first), at the normal priority and the others at nice 2, so that the decks of one corner end together. The own row dac_compliance is judged on the steps bench's 20 seeds at the three corners, as the locked step rows are, which is a stricter row and saves the bench's three runs without seeds.
+That CI run took 1859 s on 8 cores, over the 30 minutes that CI is allowed, and about 350 process-minutes of runs were counted from its run folders against 190 before this work. The CI run of commit e0f931e, with the model bench's transient on KLU and the pgood bench at 200 ns, passed but took 1864 s, with 12,929 s of user CPU time. Its cores were busy until the dip bench, which signoff starts last because its rows are the project's own, had run its three shorter decks, and then the three dip_done decks ran alone for 140 s. A model of the run's schedule, with each run's CPU time measured on an idle machine, put the floor at about 1,700 s. Three changes were made. The pgood bench went to 500 ns. benches/parallel.py starts the first deck of a bench, which is its longest (dip_done, and startup with VDDD first), at the normal priority and the others at nice 2, so that the decks of one corner end together. The own row dac_compliance is judged on the steps bench's 20 seeds at the three corners, as the locked step rows are, which is a stricter row and saves the bench's three runs without seeds. The CI run of commit 668928a then took 1746 s on 8 cores, with 12,686 s of user CPU time, which leaves under a minute of the 30 minutes and, on 2 cores, about 10 minutes of the 120. Its longest runs set the minutes of the steps bench (152 s in the channel, 137 s in the core's configuration) and of the buffer's stability bench (148 s) to 6.
