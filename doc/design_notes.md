@@ -261,19 +261,19 @@ The VPGL to VPG section is a single unit, so every section can share one centroi
 
 The first extraction of the buffer ran for 12 minutes without an end. The tap rows of the tail well started 0.5 um left of the pair rows, so the gate stubs of the left end dummies missed the tap's Metal1 and their gates floated, and Magic wrote an infinite gate-to-well capacitance and looped on it. The tap rows now start 1 um further left and run 1.5 um longer, and extraction takes about a second. DRC then failed NW.e1 and TGO.a, because the NWell and ThickGateOx boxes ended 0.3 to 0.5 um past the n-taps, and M2.d and M4.d on the lone pads of single via stacks. Both boxes now extend 0.8 um past the taps, and every stack that passes Metal2 or Metal4 gets a 0.3 um by 0.5 um patch.
 
-The first clean layout gave 60.5 to 61.4 degrees of phase margin at the three corners, against 73.3 to 76.2 on the schematic. Removing the extracted capacitors one group at a time traced the loss to coupling between signal tracks, mostly on the output PMOS gate and the cascode reference, and removing all wiring capacitance gave 78.1 degrees at tt. The layout was changed and no size: the cascodes and the output PMOS moved to the row ends beside the trunks, the mirror row went under the Miller resistor and Cc, supply, control and bias tracks were put between signal tracks, and the track and trunk pitches grew from 0.6 to 1.0 um and from 0.9 to 1.5 um. The margin came back to 70.0 to 72.9 degrees, and the loop's unity-gain frequency is within 7% of the schematic's. The Miller resistor is drawn as nine 25 um segments, whose contact heads add about 1% to its 225 um.
+The first clean layout gave 60.5 to 61.4 degrees of phase margin at the three corners, against 73.3 to 76.2 on the schematic (stability bench of signoff/vref_buffer.toml, run outside CI while the block was drawn). Removing the extracted capacitors one group at a time traced the loss to coupling between signal tracks, mostly on the output PMOS gate and the cascode reference, and removing all wiring capacitance gave 78.1 degrees at tt. The layout was changed and no size: the cascodes and the output PMOS moved to the row ends beside the trunks, the mirror row went under the Miller resistor and Cc, supply, control and bias tracks were put between signal tracks, and the track and trunk pitches grew from 0.6 to 1.0 um and from 0.9 to 1.5 um. The margin came back to 70.0 to 72.9 degrees, and the loop's unity-gain frequency is within 7% of the schematic's (the buffer's own configuration in the CI run of 668928a gave 69.96 to 72.89 degrees). The Miller resistor is drawn as nine 25 um segments, whose contact heads add about 1% to its 225 um.
 
 ## 46. Drawn PGOOD comparator
 
 LVS first found 27 nets against 15, because a row kept one track per net, so a net that was both a gate and a drain in one row (ICMP in the mirror row, MIRROR in the load row) lost its drain track. Tracks are now kept per net and per kind. The load row then reached VSS only through the substrate, because its rail started 0.02 um past the end of the tap's Metal1, which the ptap1 cell ends 0.22 um inside its active. DRC also flagged M2.d on the lone Metal2 pads of via stacks, LU.a in the middle columns of the 40 um wide pair quad with n-taps only at its sides, and NBL.b between ring taps 0.5 um apart. The rail now starts 1 um inside the row, the pads get patches, tap rows above and below the quad close a ring, and the ring's taps are 2 um apart and joined in Metal1.
 
-In the first extracted run PGOOD toggled about six times in 0.3 us at the rising trip, and the falling trip was read from that ringing (642 mV in place of about 617 mV). REF and VPG come from the divider at about 75 kohm, and REF ran between the PGOOD and STAGE2 tracks, VPG beside STAGE2 (about 5 fF each), and the REF link for 150 um between STAGE1 and MIRROR (21 fF each), which kicked REF and VPG by up to 60 mV at the trip. REF, VPG, VPGL, STAGE1 and MIRROR are now kept away from the full-swing nets with a spare track between the groups, and the REF link runs over the VSS tap row. The falling trip is back at 613.9 to 617.6 mV at tt (schematic 616.3 to 620.2 mV).
+In the first extracted run of the pgood bench in signoff/pgood_comp.toml, outside CI while the block was drawn, PGOOD toggled about six times in 0.3 us at the rising trip, and the falling trip was read from that ringing (642 mV in place of about 617 mV). REF and VPG come from the divider at about 75 kohm, and REF ran between the PGOOD and STAGE2 tracks, VPG beside STAGE2 (about 5 fF each), and the REF link for 150 um between STAGE1 and MIRROR (21 fF each), which kicked REF and VPG by up to 60 mV at the trip. REF, VPG, VPGL, STAGE1 and MIRROR are now kept away from the full-swing nets with a spare track between the groups, and the REF link runs over the VSS tap row. In the next run of that configuration, on the layout of commit 5d9df2e, the falling trip was back at 613.9 to 617.6 mV over the 20 seeds at tt (schematic 616.3 to 620.2 mV).
 
-With the pair's twelve dummies on TAIL, which floats while RUN is low, 16 of the 20 seeds at ss_cold and 2 at tt found their operating point only through ngspice's transient fallback. Without those dummies a copy of the extracted netlist converged normally. The trip is read about 100 us after RUN rises, and PGOOD rose exactly once in every run, so the dummies stay on TAIL, which is the potential of the well that they share with the pair.
+With the pair's twelve dummies on TAIL, which floats while RUN is low, 16 of the 20 seeds at ss_cold and 2 at tt found their operating point only through ngspice's transient fallback, in that run and again in the CI run of 668928a. Without those dummies a copy of the extracted netlist converged normally. The trip is read about 100 us after RUN rises, and PGOOD rose exactly once in every run, so the dummies stay on TAIL, which is the potential of the well that they share with the pair.
 
 ## 47. Channel benches slowed by the extracted divider
 
-With the three blocks extracted, one steps run at ss_cold took 152 s against 35 s with the schematic divider and buffer, the stability bench 87 s, and the ramp at ff_hot 307 s against 238 s. The divider alone accounted for most of it (83 s of steps). Magic extracts each rppd body as a net of its own, tied only through about 2.8 fF to VSS and smaller couplings to its neighbours, and signoff gives each such net 1e15 ohm to ground, so the divider adds 69 nets meshed by 535 capacitors. ngspice's rusage showed the same 6,100 time points and 18,000 iterations with and without those nets, but 23,000 non-zeroes after fill-in against 6,200, and 98 s of LU factoring against 10 s, with the default Sparse solver's ordering. With KLU the same steps run took 35 s (5,800 non-zeroes after fill-in and 2.8 s of factoring) and VSOFT differed by under 0.04 mV, the stability run took 21 s with the same figures to 0.001 degree, and the ramp at ff_hot 258 s with the same figures. The transient and AC decks of the channel (ramp, steps, psrr, stability, startup and dip) now select KLU. The model bench runs its noise analyses with the default solver, because KLU breaks .noise, and then selects KLU for its transient, which took its ss_cold run from 123 s to 58 s with the same figures. The noise bench keeps the default solver, and its minutes were raised to 4 after a 42 s run at ss_cold.
+With the three blocks extracted, in `signoff sim` runs at one corner outside CI on the tree of commit 7faed0f, one steps run at ss_cold took 152 s against 35 s with the schematic divider and buffer, the stability bench 87 s, and the ramp at ff_hot 307 s against 238 s. The divider alone accounted for most of it (83 s of steps). Magic extracts each rppd body as a net of its own, tied only through about 2.8 fF to VSS and smaller couplings to its neighbours, and signoff gives each such net 1e15 ohm to ground, so the divider adds 69 nets meshed by 535 capacitors. ngspice's rusage showed the same 6,100 time points and 18,000 iterations with and without those nets, but 23,000 non-zeroes after fill-in against 6,200, and 98 s of LU factoring against 10 s, with the default Sparse solver's ordering. With KLU the same steps run took 35 s (5,800 non-zeroes after fill-in and 2.8 s of factoring) and VSOFT differed by under 0.04 mV, the stability run took 21 s with the same figures to 0.001 degree, and the ramp at ff_hot 258 s with the same figures. The transient and AC decks of the channel (ramp, steps, psrr, stability, startup and dip) now select KLU. The model bench runs its noise analyses with the default solver, because KLU breaks .noise, and then selects KLU for its transient, which took its ss_cold run from 123 s to 58 s with the same figures. The noise bench keeps the default solver, and its minutes were raised to 4 after a 42 s run at ss_cold.
 
 In the CI run of commit 9945d19 the pgood bench also took KLU, and seed 1 at ss_cold of the comparator's own configuration stopped on a too small step at the rising trip (103.7 us), where the default solver gave 643.9 mV like its neighbours. The pgood bench keeps the default solver. Its print step, which bounds the time step, went from 50 to 500 ns, which is 0.5 mV of the 1 mV/us sense ramp. On that seed a run took 11.7 s in place of 31.1 s, and both trips moved by less than 0.03 mV.
 
