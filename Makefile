@@ -13,7 +13,7 @@ VENV        := build/venv
 PYTHON      := $(VENV)/bin/python3
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all build venv gmid crossings noise-check ramp model-sweep test pytest signoff pending clean
+.PHONY: all build venv gmid crossings noise-check ramp div-sweep model-sweep test pytest signoff pending clean
 
 all: build
 
@@ -78,6 +78,19 @@ noise-check:
 ramp: build venv
 	$(SIGNOFF) sim signoff/divra.toml ramp --corner tt
 	$(PYTHON) -m measure.plot build/signoff/divra.sim.ramp/spec/ramp/tt/ramp.dat build/ramp_tt.png
+
+# ----------------------------------------------------------------------------
+# DIV sweep: the whole-IP ramp at DIV = 1, 2 and 3 with SEQ low, outside CI
+# ----------------------------------------------------------------------------
+# The three runs take one core each. A failed run still gets its row in the
+# table, and the target then fails.
+DIV_SWEEP := build/div_sweep
+
+div-sweep: build venv
+	@$(SIGNOFF) sim benches/div_sweep.toml ramp --corner tt --samples 0 --at div=1,2,3 -j 3 \
+	    --out $(DIV_SWEEP)/runs; status=$$?; \
+	$(PYTHON) -m measure.div_sweep $(DIV_SWEEP)/runs/spec/ramp $(DIV_SWEEP)/div_sweep.md || status=1; \
+	exit $$status
 
 # ----------------------------------------------------------------------------
 # Datasheet plots

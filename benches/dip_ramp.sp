@@ -54,10 +54,14 @@ VDIV1   div1    0      0
 * ----------------------------------------------------------------------------
 * Device under test and loads
 * ----------------------------------------------------------------------------
-XDUT    vdda vddd 0 vbg iref clk rst_n en div0 div1 vsoft pgood done divra
+XDUT    vdda vddd 0 vbg iref clk rst_n en div0 div1 vsoft pgood done 0 vsoft2 pgood2
++       done2 divra
 XLOAD   vsoft   0      cap_cmim w=36.5u l=36.5u
+XLOAD2  vsoft2  0      cap_cmim w=36.5u l=36.5u
 XPGOOD  pgood   0      cparasitic c=10f
+XPGOOD2 pgood2  0      cparasitic c=10f
 XDONE   done    0      cparasitic c=10f
+XDONE2  done2   0      cparasitic c=10f
 
 .control
 set num_threads=1

@@ -11,6 +11,7 @@ Divra model bench, block analyses and channel codes in one run
 .include ../cells/bias.spice
 .include ../cells/dac_core.spice
 .include ../cells/dac_switch.spice
+.include ../cells/dac_select.spice
 
 .option method=gear reltol=1e-4 abstol=1e-10
 
@@ -137,17 +138,20 @@ XREP    rep     rep    0 0 sg13_hv_nmos w=10u l=10u
 * ----------------------------------------------------------------------------
 XDIV    vbg vref vpg vpgl 0                             divider
 XBUF    vdda 0 vref vrefb vrefb ibuf run                vref_buffer
-XBIAS   vdda 0 iref nref vbn vbc vbp ibuf icmp run sink_en
+XBIAS   vdda 0 iref nref vbn vbc vbp ibuf icmp icmp2 run 0 sink_en
 +       bias
-XCORE   0 vbn nref d0 d1 d2 d3 d4 d5 d6 vrefb vsoft     dac_core
+XCORE   0 vbn nref d0 d1 d2 d3 d4 d5 d6 vrefb vsoft vrefb2 vsoft2     dac_core
 XSW     vdda 0 vbc vbp d0 d1 d2 d3 d4 d5 d6 c0 c1 c2 c3 c4 c5 c6
-+       c0n c1n c2n c3n c4n c5n c6n sink_en release vsoft dac_switch
++       c0n c1n c2n c3n c4n c5n c6n sink_en sum dac_switch
+XSEL    vdda 0 sum vsoft vsoft2 vrefb vrefb2 run 0 release 0 0
++       dac_select
 XQCMP   icmp    icmp   vdda vdda sg13_hv_pmos w=2u l=4u
 XLOAD   vsoft   0      cap_cmim w=36.5u l=36.5u
 
 * estimated wire loads of the nets outside the core, as in divra_channel
 XWVBC   vbc     0      cparasitic c=80f
 XWVSOFT vsoft   0      cparasitic c=100f
+XWSUM   sum     0      cparasitic c=100f
 XWVREFB vrefb   0      cparasitic c=100f
 
 * ----------------------------------------------------------------------------

@@ -11,6 +11,7 @@ Divra noise bench, VSOFT noise in the DONE state and at CODE = 50
 .include ../cells/bias.spice
 .include ../cells/dac_core.spice
 .include ../cells/dac_switch.spice
+.include ../cells/dac_select.spice
 .include ../cells/pgood_comp.spice
 
 * The channel is clocked, and ngspice has no periodic noise analysis, so
@@ -52,11 +53,13 @@ BLOWN   lown    0      V = V(vdda)
 * ----------------------------------------------------------------------------
 XDIV    vbg vref vpg vpgl 0                             divider
 XBUF    vdda 0 vref vrefb vrefb ibuf run                vref_buffer
-XBIAS   vdda 0 iref nref vbn vbc vbp ibuf icmp run sink_en
+XBIAS   vdda 0 iref nref vbn vbc vbp ibuf icmp icmp2 run 0 sink_en
 +       bias
-XCORE   0 vbn nref d0 d1 d2 d3 d4 d5 d6 vrefb vsoft     dac_core
+XCORE   0 vbn nref d0 d1 d2 d3 d4 d5 d6 vrefb vsoft vrefb2 vsoft2     dac_core
 XSW     vdda 0 vbc vbp d0 d1 d2 d3 d4 d5 d6 low high low low high high low
-+       lown highn lown lown highn highn lown sink_en release vsoft dac_switch
++       lown highn lown lown highn highn lown sink_en sum dac_switch
+XSEL    vdda 0 sum vsoft vsoft2 vrefb vrefb2 run 0 release 0 0
++       dac_select
 XCMP    vdda 0 vsoft vpg vpgl icmp run pgood            pgood_comp
 XLOAD   vsoft   0      cap_cmim w=36.5u l=36.5u
 XPGOOD  pgood   0      cparasitic c=10f
@@ -64,6 +67,7 @@ XPGOOD  pgood   0      cparasitic c=10f
 * estimated wire loads of the nets outside the core, as in divra_channel
 XWVBC   vbc     0      cparasitic c=80f
 XWVSOFT vsoft   0      cparasitic c=100f
+XWSUM   sum     0      cparasitic c=100f
 XWVREFB vrefb   0      cparasitic c=100f
 
 .control

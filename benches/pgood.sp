@@ -39,7 +39,7 @@ XLOAD   inp     0      cap_cmim w=36.5u l=36.5u
 * Blocks
 * ----------------------------------------------------------------------------
 XDIV    vbg vref vpg vpgl 0                           divider
-XBIAS   vdda 0 iref nref vbn vbc vbp vdda icmp run sink_en bias
+XBIAS   vdda 0 iref nref vbn vbc vbp vdda icmp icmp2 run 0 sink_en bias
 XCMP    vdda 0 inp vpg vpgl icmp run pgood            pgood_comp
 XPGOOD  pgood   0      cparasitic c=10f
 

@@ -11,6 +11,7 @@ Divra psrr bench, channel in the DONE state
 .include ../cells/bias.spice
 .include ../cells/dac_core.spice
 .include ../cells/dac_switch.spice
+.include ../cells/dac_select.spice
 .include ../cells/pgood_comp.spice
 
 .option klu
@@ -44,11 +45,13 @@ BCODEN  coden   0      V = V(vdda)
 * ----------------------------------------------------------------------------
 XDIV    vbg vref vpg vpgl 0                             divider
 XBUF    vdda 0 vref vrefb vrefb ibuf run                vref_buffer
-XBIAS   vdda 0 iref nref vbn vbc vbp ibuf icmp run sink_en
+XBIAS   vdda 0 iref nref vbn vbc vbp ibuf icmp icmp2 run 0 sink_en
 +       bias
-XCORE   0 vbn nref d0 d1 d2 d3 d4 d5 d6 vrefb vsoft     dac_core
+XCORE   0 vbn nref d0 d1 d2 d3 d4 d5 d6 vrefb vsoft vrefb2 vsoft2     dac_core
 XSW     vdda 0 vbc vbp d0 d1 d2 d3 d4 d5 d6 code code code code code code code
-+       coden coden coden coden coden coden coden sink_en release vsoft dac_switch
++       coden coden coden coden coden coden coden sink_en sum dac_switch
+XSEL    vdda 0 sum vsoft vsoft2 vrefb vrefb2 run 0 release 0 0
++       dac_select
 XCMP    vdda 0 vsoft vpg vpgl icmp run pgood            pgood_comp
 XLOAD   vsoft   0      cap_cmim w=36.5u l=36.5u
 XPGOOD  pgood   0      cparasitic c=10f
@@ -56,6 +59,7 @@ XPGOOD  pgood   0      cparasitic c=10f
 * estimated wire loads of the nets outside the core, as in divra_channel
 XWVBC   vbc     0      cparasitic c=80f
 XWVSOFT vsoft   0      cparasitic c=100f
+XWSUM   sum     0      cparasitic c=100f
 XWVREFB vrefb   0      cparasitic c=100f
 
 .control

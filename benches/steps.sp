@@ -1,6 +1,6 @@
 Divra steps bench, channel stepped through every code from bench sources
 * ==========================================================================
-* steps.sp  VSOFT at CODE 100 to 0 and DONE, and DAC compliance
+* steps.sp  VSOFT and VSOFT2 at each code and DONE, DAC compliance
 * ==========================================================================
 
 .lib cornerMOShv.lib mos_tt
@@ -11,6 +11,7 @@ Divra steps bench, channel stepped through every code from bench sources
 .include ../cells/bias.spice
 .include ../cells/dac_core.spice
 .include ../cells/dac_switch.spice
+.include ../cells/dac_select.spice
 
 .option method=gear reltol=1e-4 abstol=1e-10 klu
 
@@ -36,36 +37,63 @@ VIREFR  vss_r   0      1.0
 * a square wave of period 2^(i+1) tc in the phase that code 100 sets, every
 * edge starting on a multiple of tc, bit i later by i skew. Without the
 * skew the edges of different sources fell a rounding error apart, and
-* runs stopped on a too-small time step there. After code 0 comes DONE,
-* then code 100 and code 0 again with VSOFT forced for compliance. A code
-* is held for seven time constants of RS with the VSOFT filter at ss_cold,
-* so that each value is read settled.
-.param tc = 1.2u
+* runs stopped on a too-small time step there. Each source stops after the
+* count it serves, because every edge of a running source is a breakpoint.
+* After code 0 comes DONE, then code 100 and code 0 again with VSOFT forced
+* for compliance, and last the VSOFT2 case. Code 100 is held th after
+* RELEASE and every other code tc, five time constants of RS with the VSOFT
+* filter at ss_cold, so that each value is read within 0.7% of its step.
+* The controls follow a sequence with SEQ high, so RS2 feeds its clamp from
+* 2 us on.
+.param tc = 0.9u
+.param th = 1.2u
 .param t1 = 4u
 .param te = 5n
 .param skew = 0.2n
-.param tdone = {t1 + 101*tc}
+.param tdone = {t1 + th + 100*tc}
 .param tsweep = {tdone + 3*tc}
-VP0     p0      0      pulse(0     {vdd} {t1+1*tc}  {te} {te} {1*tc-te}  {2*tc})
-VP1     p1      0      pulse(0     {vdd} {t1+1*tc+1*skew}  {te} {te} {2*tc-te}  {4*tc})
-VP2     p2      0      pulse({vdd} 0     {t1+1*tc+2*skew}  {te} {te} {4*tc-te}  {8*tc})
-VP3     p3      0      pulse(0     {vdd} {t1+5*tc+3*skew}  {te} {te} {8*tc-te}  {16*tc})
-VP4     p4      0      pulse(0     {vdd} {t1+5*tc+4*skew}  {te} {te} {16*tc-te} {32*tc})
-VP5     p5      0      pulse({vdd} 0     {t1+5*tc+5*skew}  {te} {te} {32*tc-te} {64*tc})
-VP6     p6      0      pulse({vdd} 0     {t1+37*tc+6*skew} {te} {te} {64*tc-te} {128*tc})
+.param tb     = {tsweep + 17.5u}
+.param tstart = {tb + 7.5u}
+.param tjump  = {tstart + 2u + th}
+.param tcount = {tjump + 3*tc}
+.param tdone2 = {tcount + 52*tc}
+VP0     p0      0      pulse(0     {vdd} {t1+th}              {te} {te} {1*tc-te}  {2*tc} 51)
+VP1     p1      0      pulse(0     {vdd} {t1+th+1*skew}       {te} {te} {2*tc-te}  {4*tc} 26)
+VP2     p2      0      pulse({vdd} 0     {t1+th+2*skew}       {te} {te} {4*tc-te}  {8*tc} 14)
+VP3     p3      0      pulse(0     {vdd} {t1+th+4*tc+3*skew}  {te} {te} {8*tc-te}  {16*tc} 7)
+VP4     p4      0      pulse(0     {vdd} {t1+th+4*tc+4*skew}  {te} {te} {16*tc-te} {32*tc} 4)
+VP5     p5      0      pulse({vdd} 0     {t1+th+4*tc+5*skew}  {te} {te} {32*tc-te} {64*tc} 2)
+VP6     p6      0      pulse({vdd} 0     {t1+th+36*tc+6*skew} {te} {te} {64*tc-te} {128*tc} 1)
 
 * WIN lets the count run from 2 us to code 0, HUNDRED sets code 100 for the
 * first compliance sweep
 VWIN    win     0      pwl(0 0 2u 0 {2u+te} 1 {tdone-tc/2} 1 {tdone-tc/2+te} 0)
 VHUND   hundred 0      pwl(0 0 {tsweep+8*skew} 0 {tsweep+8*skew+te} 1 {tsweep+9u+8*skew} 1
 +                          {tsweep+9u+8*skew+te} 0)
-BC0     c0      0      V = V(p0) * V(win)
-BC1     c1      0      V = V(p1) * V(win)
-BC2     c2      0      V = V(p2) * V(win) + {vdd} * V(hundred)
-BC3     c3      0      V = V(p3) * V(win)
-BC4     c4      0      V = V(p4) * V(win)
-BC5     c5      0      V = V(p5) * V(win) + {vdd} * V(hundred)
-BC6     c6      0      V = V(p6) * V(win) + {vdd} * V(hundred)
+
+* VSOFT2 case: code 100 from START2, then a jump to 52 and the count to 0,
+* because steps are only counted above 0.4 V. Bit i of the count from 52
+* is the square wave of the first case, in the phase that code 52 sets.
+VQ0     q0      0      pulse(0     {vdd} {tcount+11*skew}       {te} {te} {1*tc-te}  {2*tc} 27)
+VQ1     q1      0      pulse(0     {vdd} {tcount+12*skew}       {te} {te} {2*tc-te}  {4*tc} 14)
+VQ2     q2      0      pulse({vdd} 0     {tcount+13*skew}       {te} {te} {4*tc-te}  {8*tc} 7)
+VQ3     q3      0      pulse(0     {vdd} {tcount+4*tc+14*skew}  {te} {te} {8*tc-te}  {16*tc} 4)
+VQ4     q4      0      pulse({vdd} 0     {tcount+4*tc+15*skew}  {te} {te} {16*tc-te} {32*tc} 2)
+VQ5     q5      0      pulse({vdd} 0     {tcount+20*tc+16*skew} {te} {te} {32*tc-te} {64*tc} 1)
+VWIN2   win2    0      pwl(0 0 {tjump+12*skew} 0 {tjump+12*skew+te} 1 {tdone2-tc/2} 1
++                          {tdone2-tc/2+te} 0)
+VHUND2  hundred2 0     pwl(0 0 {tstart} 0 {tstart+te} 1 {tjump+10*skew} 1
++                          {tjump+10*skew+te} 0)
+
+BC0     c0      0      V = V(p0) * V(win) + V(q0) * V(win2)
+BC1     c1      0      V = V(p1) * V(win) + V(q1) * V(win2)
+BC2     c2      0      V = V(p2) * V(win) + {vdd} * V(hundred) + V(q2) * V(win2)
++                          + {vdd} * V(hundred2)
+BC3     c3      0      V = V(p3) * V(win) + V(q3) * V(win2)
+BC4     c4      0      V = V(p4) * V(win) + V(q4) * V(win2)
+BC5     c5      0      V = V(p5) * V(win) + {vdd} * V(hundred) + V(q5) * V(win2)
++                          + {vdd} * V(hundred2)
+BC6     c6      0      V = V(p6) * V(win) + {vdd} * V(hundred) + {vdd} * V(hundred2)
 
 * complements, as the level shifters' second outputs
 BC0N    c0n     0      V = {vdd} - V(c0)
@@ -76,17 +104,30 @@ BC4N    c4n     0      V = {vdd} - V(c4)
 BC5N    c5n     0      V = {vdd} - V(c5)
 BC6N    c6n     0      V = {vdd} - V(c6)
 VSINK   sink_en 0      pwl(0 0 2u 0 {2u+te} {vdd} {tdone+7*skew} {vdd} {tdone+7*skew+te} 0
-+                          {tsweep+7*skew} 0 {tsweep+7*skew+te} {vdd})
++                          {tsweep+7*skew} 0 {tsweep+7*skew+te} {vdd} {tb} {vdd} {tb+te} 0
++                          {tstart} 0 {tstart+te} {vdd} {tdone2+7*skew} {vdd}
++                          {tdone2+7*skew+te} 0)
 VRUN    run     0      pwl(0 0 2u 0 {2u+te} {vdd})
 VREL    release 0      pwl(0 0 {t1} 0 {t1+te} {vdd})
 
+* second channel: RS2 switch from START, VSOFT side open at tb, VSOFT2
+* side closed 5 us later
+VRUN2   run2    0      pwl(0 0 2u 0 {2u+te} {vdd})
+VSEL1   select1 0      pwl(0 0 2u 0 {2u+te} {vdd} {tb} {vdd} {tb+te} 0)
+VSEL2   select2 0      pwl(0 0 {tb+5u} 0 {tb+5u+te} {vdd})
+VREL2   release2 0     pwl(0 0 {tstart+2u} 0 {tstart+2u+te} {vdd})
+
 * MARK holds the code for the post-processor, -1 in DONE, -2 afterwards
-* and -3 before the count.
-* tsweep is 128.8 us, and the run ends at 146.3 us.
+* and -3 before the count. In the VSOFT2 case it is 300 for code 100,
+* 200 + code for the count from 52, -5 before START2 and -4 in DONE2.
+* tsweep is 97.9 us, tb 115.4 us, and the run ends at 178.3 us.
 BCODE   code    0      V = V(sink_en) > {vdd/2} ? (V(c0) + 2*V(c1) + 4*V(c2) + 8*V(c3)
 +                          + 16*V(c4) + 32*V(c5) + 64*V(c6)) / {vdd} : -1
-VPHASE  phase   0      pwl(0 -1 {t1-tc/2} -1 {t1-tc/2+te} 0 {tsweep-tc/2} 0 {tsweep-tc/2+te} 1)
-BMARK   mark    0      V = V(phase) < -0.5 ? -3 : (V(phase) > 0.5 ? -2 : V(code))
+VPHASE  phase   0      pwl(0 -1 {t1-tc/2} -1 {t1-tc/2+te} 0 {tsweep-tc/2} 0 {tsweep-tc/2+te} 1
++                          {tb-te} 1 {tb} 2 {tdone2+6*skew} 2 {tdone2+6*skew+te} 3)
+BMARK   mark    0      V = V(phase) < -0.5 ? -3 : (V(phase) < 0.5 ? V(code) :
++                          (V(phase) < 1.5 ? -2 : (V(phase) > 2.5 ? -4 :
++                          (V(code) < -0.5 ? -5 : (V(code) > 99.5 ? 300 : 200 + V(code))))))
 
 * ----------------------------------------------------------------------------
 * Compliance: VSOFT forced from 0.85 V to 0 in 5 us, at code 100 then code 0
@@ -98,7 +139,7 @@ BMARK   mark    0      V = V(phase) < -0.5 ? -3 : (V(phase) > 0.5 ? -2 : V(code)
 * of the two sweeps then takes out.
 .param tf = {10*skew}
 .model force_switch sw vt=0.5 vh=0.1 ron=1 roff=1e12
-VCLOSE  close   0      pwl(0 0 {tsweep+2u+9*skew} 0 {tsweep+2u+9*skew+te} 1)
+VCLOSE  close   0      pwl(0 0 {tsweep+2u+9*skew} 0 {tsweep+2u+9*skew+te} 1 {tb} 1 {tb+te} 0)
 SFORCE  vsoft   force  close 0 force_switch
 VFORCE  force   0      pwl(0 0.85 {tsweep+3u+tf} 0.85 {tsweep+8u+tf} 0 {tsweep+9.5u+tf} 0
 +                          {tsweep+10u+tf} 0.85 {tsweep+12u+tf} 0.85 {tsweep+17u+tf} 0)
@@ -113,26 +154,33 @@ VSWEEP  sweep   0      pwl(0 0 {tsweep+3u+tf-2*te} 0 {tsweep+3u+tf-te} 1 {tsweep
 * ----------------------------------------------------------------------------
 XDIV    vbg vref vpg vpgl 0                             divider
 XBUF    vdda 0 vref vrefb vrefb ibuf run                vref_buffer
-XBIAS   vdda 0 iref nref vbn vbc vbp ibuf icmp run sink_en
+XBIAS   vdda 0 iref nref vbn vbc vbp ibuf icmp icmp2 run run2 sink_en
 +       bias
-XCORE   0 vbn nref d0 d1 d2 d3 d4 d5 d6 vrefb vsoft     dac_core
+XCORE   0 vbn nref d0 d1 d2 d3 d4 d5 d6 vrefb vsoft vrefb2 vsoft2     dac_core
 XSW     vdda 0 vbc vbp d0 d1 d2 d3 d4 d5 d6 c0 c1 c2 c3 c4 c5 c6
-+       c0n c1n c2n c3n c4n c5n c6n sink_en release vsoft dac_switch
++       c0n c1n c2n c3n c4n c5n c6n sink_en sum dac_switch
+XSEL    vdda 0 sum vsoft vsoft2 vrefb vrefb2 select1 select2 release release2 run2
++       dac_select
 XQCMP   icmp    icmp   vdda vdda sg13_hv_pmos w=2u l=4u
+XQCMP2  icmp2   icmp2  vdda vdda sg13_hv_pmos w=2u l=4u
 XLOAD   vsoft   0      cap_cmim w=36.5u l=36.5u
+XLOAD2  vsoft2  0      cap_cmim w=36.5u l=36.5u
 
 * estimated wire loads of the nets outside the core, as in divra_channel
 XWVBC   vbc     0      cparasitic c=80f
 XWVSOFT vsoft   0      cparasitic c=100f
+XWSUM   sum     0      cparasitic c=100f
 XWVREFB vrefb   0      cparasitic c=100f
+XWVSOFT2 vsoft2 0      cparasitic c=100f
+XWVREFB2 vrefb2 0      cparasitic c=100f
 
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save v(vsoft) v(mark) v(sweep) vforce#branch
-tran 100n 146.3u
+save v(vsoft) v(vsoft2) v(mark) v(sweep) vforce#branch
+tran 100n 178.3u
 let i_force = -vforce#branch
-wrdata steps.dat mark vsoft sweep i_force
+wrdata steps.dat mark vsoft vsoft2 sweep i_force
 .endc
 .end

@@ -2,7 +2,7 @@
 * bias.spice  DAC bias mirror, VBN helper and VBC replica
 * ==========================================================================
 
-.subckt bias VDDA VSS IREF NREF VBN VBC VBP IBUF ICMP RUN SINK_EN
+.subckt bias VDDA VSS IREF NREF VBN VBC VBP IBUF ICMP ICMP2 RUN RUN2 SINK_EN
 
 * SINK_EN complement
 XIS1  SINK_N SINK_EN VDDA VDDA sg13_hv_pmos w=1u   l=0.5u
@@ -31,6 +31,12 @@ XMBS  IBUF   RUN     NBC  VSS  sg13_hv_nmos w=2u   l=0.5u
 XMP1  NP     IREF    VSS  VSS  sg13_hv_nmos w=2u   l=8u
 XMPC1 NPC    IREF    NP   VSS  sg13_hv_nmos w=32u  l=1u   ng=4
 XMPS  ICMP   RUN     NPC  VSS  sg13_hv_nmos w=2u   l=0.5u
+
+* ICMP2, 1.6 uA while RUN2 is high. RUN2 rises with RUN at START and falls
+* only in OFF, so this switch never moves IREF while VSOFT regulates.
+XMQ1  NQ     IREF    VSS  VSS  sg13_hv_nmos w=2u   l=8u
+XMQC1 NQC    IREF    NQ   VSS  sg13_hv_nmos w=32u  l=1u   ng=4
+XMQS  ICMP2  RUN2    NQC  VSS  sg13_hv_nmos w=2u   l=0.5u
 
 * PMOS mirror feed, 1.6 uA while RUN is high. Nothing on the IREF line
 * switches with SINK_EN: a copy switched off at the end of the ramp kicked

@@ -1,8 +1,8 @@
 * ==========================================================================
-* dac_core.spice  binary-weighted unit sinks, reference units and RS
+* dac_core.spice  binary-weighted unit sinks, reference units, RS and RS2
 * ==========================================================================
 
-.subckt dac_core VSS VBN NREF D0 D1 D2 D3 D4 D5 D6 VREFB VSOFT
+.subckt dac_core VSS VBN NREF D0 D1 D2 D3 D4 D5 D6 VREFB VSOFT VREFB2 VSOFT2
 
 * --------------------------------------------------------------------------
 * Unit sinks
@@ -231,16 +231,22 @@ XUD63    VSS   VSS  VSS  VSS  sg13_hv_nmos w=10u l=10u
 XUD64    VSS   VSS  VSS  VSS  sg13_hv_nmos w=10u l=10u
 
 * --------------------------------------------------------------------------
-* RS
+* RS and RS2
 * --------------------------------------------------------------------------
-* Four segments of 2.55 kohm with an end dummy on each side. RS is 2% over
-* 10 kohm because I0 settles 2% under 0.8 uA at tt (the units work at a lower
-* VDS than the reference units), which centres the step on 8 mV.
-XRS1     VREFB rs1   VSS  rppd w=2u l=19.46u
-XRS2     rs1   rs2   VSS  rppd w=2u l=19.46u
-XRS3     rs2   rs3   VSS  rppd w=2u l=19.46u
-XRS4     rs3   VSOFT VSS  rppd w=2u l=19.46u
-XRSD1    VSS   VSS   VSS  rppd w=2u l=19.46u
-XRSD2    VSS   VSS   VSS  rppd w=2u l=19.46u
+* Four segments of 2.55 kohm each, with an end dummy on each side of the
+* row. RS is 2% over 10 kohm because I0 settles 2% under 0.8 uA at tt (the
+* units work at a lower VDS than the reference units), which centres the
+* step on 8 mV. RS2 is drawn the same and interleaved with RS, so the second
+* channel steps as the first.
+XRS1     VREFB  rs1    VSS  rppd w=2u l=19.46u
+XRS2     rs1    rs2    VSS  rppd w=2u l=19.46u
+XRS3     rs2    rs3    VSS  rppd w=2u l=19.46u
+XRS4     rs3    VSOFT  VSS  rppd w=2u l=19.46u
+XRS2_1   VREFB2 rs2_1  VSS  rppd w=2u l=19.46u
+XRS2_2   rs2_1  rs2_2  VSS  rppd w=2u l=19.46u
+XRS2_3   rs2_2  rs2_3  VSS  rppd w=2u l=19.46u
+XRS2_4   rs2_3  VSOFT2 VSS  rppd w=2u l=19.46u
+XRSD1    VSS    VSS    VSS  rppd w=2u l=19.46u
+XRSD2    VSS    VSS    VSS  rppd w=2u l=19.46u
 
 .ends dac_core

@@ -1,9 +1,9 @@
 * ==========================================================================
-* dac_switch.spice  DAC cascodes, current steering and VSOFT clamp
+* dac_switch.spice  DAC cascodes, current steering and DUMP follower
 * ==========================================================================
 
 .subckt dac_switch VDDA VSS VBC VBP D0 D1 D2 D3 D4 D5 D6 B0 B1 B2 B3 B4 B5 B6
-+ B0_N B1_N B2_N B3_N B4_N B5_N B6_N SINK_EN RELEASE VSOFT
++ B0_N B1_N B2_N B3_N B4_N B5_N B6_N SINK_EN SUM
 
 * --------------------------------------------------------------------------
 * Control inverters
@@ -11,12 +11,6 @@
 XIS1  SINK_N SINK_EN VDDA VDDA sg13_hv_pmos w=1u   l=0.5u
 XIS2  SINK_N SINK_EN VSS  VSS  sg13_hv_nmos w=0.5u l=0.5u
 
-* The clamp closes at once but opens over about 0.3 us. Released in a few
-* ns, VSOFT outran the VBN helper and the buffer and overshot by 7 mV at
-* ff_hot.
-XIR1  HOLD   RELEASE VDDA VDDA sg13_hv_pmos w=1u   l=0.5u
-XIR2  HOLD   RELEASE VSS  VSS  sg13_hv_nmos w=0.3u l=8u
-XHC   VSS    HOLD    VSS  VSS  sg13_hv_nmos w=14u  l=14u
 
 * --------------------------------------------------------------------------
 * VBC pull-down
@@ -37,31 +31,32 @@ XMC5  S5     VBC     D5   VSS  sg13_hv_nmos w=64u  l=0.5u ng=8
 XMC6  S6     VBC     D6   VSS  sg13_hv_nmos w=128u l=0.5u ng=16
 
 * --------------------------------------------------------------------------
-* Steering pairs, to VSOFT or to DUMP
+* Steering pairs, to SUM or to DUMP
 * --------------------------------------------------------------------------
-* DUMP follows VSOFT, so a cascode drain sits at the same voltage whichever
-* way its bit is steered and steering it back moves no charge into VSOFT.
-* The switches are small because each one's channel charge reaches VSOFT
-* at every edge. Bit 6 drops about 15 mV at 51.2 uA and VSOFT = 0.8 V.
-XMO0  VSOFT  B0      S0   VSS  sg13_hv_nmos w=0.3u l=0.45u
+* SUM reaches VSOFT or VSOFT2 through dac_select. DUMP follows SUM, so a
+* cascode drain sits at the same voltage whichever way its bit is steered
+* and steering it back moves no charge into the output. The switches are
+* small because each one's channel charge reaches the output at every edge.
+* Bit 6 drops about 15 mV at 51.2 uA and 0.8 V.
+XMO0  SUM    B0      S0   VSS  sg13_hv_nmos w=0.3u l=0.45u
 XMA0  DUMP   B0_N    S0   VSS  sg13_hv_nmos w=0.3u l=0.45u
-XMO1  VSOFT  B1      S1   VSS  sg13_hv_nmos w=0.3u l=0.45u
+XMO1  SUM    B1      S1   VSS  sg13_hv_nmos w=0.3u l=0.45u
 XMA1  DUMP   B1_N    S1   VSS  sg13_hv_nmos w=0.3u l=0.45u
-XMO2  VSOFT  B2      S2   VSS  sg13_hv_nmos w=0.3u l=0.45u
+XMO2  SUM    B2      S2   VSS  sg13_hv_nmos w=0.3u l=0.45u
 XMA2  DUMP   B2_N    S2   VSS  sg13_hv_nmos w=0.3u l=0.45u
-XMO3  VSOFT  B3      S3   VSS  sg13_hv_nmos w=0.5u l=0.45u
+XMO3  SUM    B3      S3   VSS  sg13_hv_nmos w=0.5u l=0.45u
 XMA3  DUMP   B3_N    S3   VSS  sg13_hv_nmos w=0.5u l=0.45u
-XMO4  VSOFT  B4      S4   VSS  sg13_hv_nmos w=1u   l=0.45u
+XMO4  SUM    B4      S4   VSS  sg13_hv_nmos w=1u   l=0.45u
 XMA4  DUMP   B4_N    S4   VSS  sg13_hv_nmos w=1u   l=0.45u
-XMO5  VSOFT  B5      S5   VSS  sg13_hv_nmos w=2u   l=0.45u
+XMO5  SUM    B5      S5   VSS  sg13_hv_nmos w=2u   l=0.45u
 XMA5  DUMP   B5_N    S5   VSS  sg13_hv_nmos w=2u   l=0.45u
-XMO6  VSOFT  B6      S6   VSS  sg13_hv_nmos w=4u   l=0.45u
+XMO6  SUM    B6      S6   VSS  sg13_hv_nmos w=4u   l=0.45u
 XMA6  DUMP   B6_N    S6   VSS  sg13_hv_nmos w=4u   l=0.45u
 
 * --------------------------------------------------------------------------
 * DUMP follower
 * --------------------------------------------------------------------------
-* Symmetric OTA with PMOS inputs for VSOFT down to 0 V, so its output G can
+* Symmetric OTA with PMOS inputs for SUM down to 0 V, so its output G can
 * rise to VDSAT below VDDA, and an NMOS follower that sources the steered
 * current (21.6 to 101.6 uA) from VDDA. Tail 1.6 uA from VBP while SINK_EN
 * is high, so the follower draws nothing after the ramp.
@@ -73,7 +68,7 @@ XFTS  TAIL   SINK_N  FTC  VDDA sg13_hv_pmos w=2u   l=0.5u
 
 * input pair, DUMP on the inverting side
 XF1   FA     DUMP    TAIL VDDA sg13_hv_pmos w=8u   l=2u
-XF2   FB     VSOFT   TAIL VDDA sg13_hv_pmos w=8u   l=2u
+XF2   FB     SUM     TAIL VDDA sg13_hv_pmos w=8u   l=2u
 
 * mirrors, unity
 XF3   FA     FA      VSS  VSS  sg13_hv_nmos w=2u   l=4u
@@ -102,17 +97,5 @@ XFTO  TAIL   SINK_N  VSS  VSS  sg13_hv_nmos w=0.5u l=0.5u
 XFCO  FC     SINK_EN VDDA VDDA sg13_hv_pmos w=1u   l=0.5u
 XFTO1 FT     SINK_EN VDDA VDDA sg13_hv_pmos w=1u   l=0.5u
 XFTO2 FTC    SINK_EN VDDA VDDA sg13_hv_pmos w=1u   l=0.5u
-
-* --------------------------------------------------------------------------
-* VSOFT clamp and filter
-* --------------------------------------------------------------------------
-* on while RELEASE is low, 80 uA from RS at about 8 mV, so the race between
-* the buffer and the DAC at START barely moves VSOFT
-XMCL  VSOFT  HOLD    VSS  VSS  sg13_hv_nmos w=16u  l=0.5u ng=2
-
-* CF, 12 pF, makes a 0.15 us pole with RS. It spreads what charge the
-* switches still move over six times the 2 pF load, and a step still
-* settles to 0.1 mV in 1 us at ss_cold.
-XCF   VSOFT  VSS               cap_cmim w=90u  l=90u
 
 .ends dac_switch

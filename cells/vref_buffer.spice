@@ -38,7 +38,10 @@ XRM    mirror   casc_ref VSS      rppd     w=0.5u l=225u                     $ 1
 * --------------------------------------------------------------------------
 * Output stage and compensation
 * --------------------------------------------------------------------------
-XMPO   OUT      gate_out VDDA     VDDA     sg13_hv_pmos w=8u  l=1u  ng=2     $ output, 8 to 88 uA
+* With SEQ high XMPO also feeds RS2 into the second clamp, up to 170 uA in
+* all. gate_out then still sits 1.1 V above VSS at ss and 125 C, so the
+* folded cascode keeps its gain and the stage was not widened.
+XMPO   OUT      gate_out VDDA     VDDA     sg13_hv_pmos w=8u  l=1u  ng=2     $ output, 8 to 170 uA
 XMNO   OUT      vbn      VSS      VSS      sg13_hv_nmos w=10u l=8u  ng=2     $ sink 5x XMNB, 8 uA
 
 * Cc returns to the cascode source, never to gate_out, which must follow

@@ -11,9 +11,12 @@ finding with its failing case, its severity, the fix taken and the test or run
 that covers it. Findings 1 to 7 came from the first review of the plan, and
 finding 8 from a second reading of it. Findings 9 to 13 came from the review
 of the first circuit, findings 14 to 16 from the review of the DUMP
-steering and the supply-good reset before they were built (section 3), and
+steering and the supply-good reset before they were built (section 3),
 findings 17 to 22 from the review of supply_good's fine detector (section
-4).
+4), and findings 28 to 33 from the review of the second channel before it
+was built (section 5). Findings 23, 24, 26 and 27 came from the review of
+the second channel's plan, and finding 25 concerns the noise work that is
+still to come.
 
 .. list-table::
    :header-rows: 1
@@ -211,6 +214,102 @@ findings 17 to 22 from the review of supply_good's fine detector (section
      - The architecture is listed in signoff/pending as a find. 2.812 V is
        inside the 2.9 V window.
      - make crossings.
+   * - DR-23
+     - The clamped VSOFT2 loads VREFB all the time. With SEQ low at tt, RS2
+       into its clamp carries 78 uA, so the quiescent current would be
+       about 120 uA against 80 uA. Connecting RS2 only at START2 would make
+       a 78 uA load step while VSOFT regulates.
+     - high
+     - A switch in series with RS2 at VREFB, on RUN2 = RUN and SEQ, so it
+       is open with SEQ low and closes at the first START while VSOFT is
+       clamped. The buffer carries RS, RS2 and the DAC together (design
+       notes, section 50), and the second clamp is 1.5 times the first.
+     - iq_seq_low (startup bench) and iq_seq_high (ramp bench) at the three
+       corners, vsoft2_before, and phase_margin_rs2 (stability bench at
+       CODE = 100 with RS2 into its clamp).
+   * - DR-24
+     - A select pair driven from one level shifter's two outputs overlaps
+       for their skew and shorts the regulating VSOFT to the clamped
+       VSOFT2, a 46 mV dip.
+     - high
+     - Two controls, break before make. SELECT1 falls in DONE (SEQ high),
+       a whole PARK clock passes, and SELECT2 rises in SELECT. The
+       disturbance window starts at the first fall of SINK_EN.
+     - vsoft_disturbance at the three corners, and the undershoot row, which
+       with SEQ high looks at VSOFT through the second ramp.
+   * - DR-26
+     - A sequenced run is about 550 us, and beside the other whole-IP runs
+       CI would grow to about 35 minutes on 8 cores.
+     - medium
+     - The sequenced run replaces the ramp bench and keeps its figures, the
+       startup and dip benches keep SEQ low, and CI time was taken out of
+       the steps, ramp and dip benches (design notes, section 51).
+     - CI's own time on 8 cores, given in the closing note of the work.
+   * - DR-27
+     - A control switching a copy on the IREF line while VSOFT regulates,
+       such as RUN2 at START2, kicks IREF and the buffer.
+     - medium
+     - RUN2 = RUN and SEQ, from a flop set on leaving OFF, so ICMP2 switches
+       with RUN at START while VSOFT is clamped and never again until OFF.
+     - vsoft_disturbance, which covers START2 and the whole second ramp.
+   * - DR-28
+     - The 12u/0.45u VSOFT select switch, opened at DONE with a half-size
+       dummy on the level shifter's complement, moved VSOFT by 2.24 mV at
+       tt and 2.98 mV at ff_hot (review's channel deck). The complement
+       leads by about 2 ns, and with SEQ low the same edge broke the locked
+       2 mV overshoot row.
+     - high
+     - SELECT1 stays closed in DONE with SEQ low. With SEQ high its gate
+       falls over about 2 us and then snaps low below 1 V. No dummy (design
+       notes, section 48).
+     - vsoft_disturbance and overshoot at the three corners.
+       benches/blocks/dac_select.sp at the corners and crossings, outside
+       CI.
+   * - DR-29
+     - Opening SELECT2 at DONE2 would put the same charge on the regulating
+       VSOFT2, about 3 mV at ff_hot (inferred from DR-28).
+     - high
+     - SELECT2 stays closed in DONE2 until OFF.
+     - overshoot2 and undershoot2 at the three corners.
+   * - DR-30
+     - The select and RS2 switch drops at 80 uA reached 26.2 mV at ss and
+       125 C with a 26u RS2 switch, over the 20 mV budget.
+     - medium
+     - The RS2 switch is 80u/0.5u. The drops are 8.2 to 18.9 mV together at
+       the corners and crossings.
+     - drop_total_mv of benches/blocks/dac_select.sp (make crossings), and
+       first2_code at the three corners.
+   * - DR-31
+     - The park device drew 5 to 7 uA, not 1 uA, and with a slowed select
+       edge the local NOR turned it on while SELECT1 still conducted, a
+       47 mV dip at ff_hot.
+     - low
+     - The park device was left out. SUM floats at VSOFT's level from DONE
+       to SELECT, so the opening switch carries no current.
+     - vsoft_disturbance.
+   * - DR-32
+     - VSOFT2 peaks at 11.8 mV at ff_hot for about 3 ns as SELECT2 closes
+       onto the clamp, over 10 mV if the figure is read as a peak.
+     - low
+     - vsoft2_before_mv is read at the end of each clock from START to
+       START2, where the clamp holds VSOFT2 near 5 mV. The spike is given in
+       the datasheet.
+     - vsoft2_before at the three corners.
+   * - DR-33
+     - Items missing from the reviewed design: the NOR's sizes, CF2's area,
+       the current of the second comparator with SEQ high, a dip or
+       start-up case with SEQ high, a model row for the second channel, and
+       sequencer tests of the new states. The logic's testbench also found
+       that the stock flow re-encoded the wider state register one-hot, so
+       an unused code no longer went to OFF.
+     - low
+     - The NOR is gone (DR-31). The state register keeps its binary code
+       (fsm_encoding none), and every unused code goes to OFF. The current
+       is in iq_seq_high. No dip or start-up case with SEQ high and no
+       model row for the second channel are in CI, because of DR-26.
+     - The logic bench (EN, SGOOD_D and RST_N in every new state, SEQ moved
+       in every state) and the flow. The SEQ-high dip and start-up cases
+       and a second-channel model row are not covered.
 
 2. VBN helper loop
 ==================
@@ -292,3 +391,35 @@ was taken out again, and supply_good is the cell reviewed in section 3
 (design notes, section 40). Its devices were then resized to centre the
 coarse threshold in the 2.4 to 2.9 V window (design notes, section 41). That
 is a change of sizes, not of topology, and was not reviewed again.
+
+5. Sequenced second channel
+===========================
+
+The second channel adds a select pair, an RS2 switch, a second clamp and
+comparator, and five sequencer states, so its detailed design was reviewed
+before it was built. The reviewer was given the specification, the
+architecture, the design and a copy of the project with the first channel,
+and simulated the select edge, the switch drops, the buffer and the start of
+the second ramp on schematic block decks at the corners and at two
+crossings. Findings DR-28 to DR-33 came from that review, and each fix was
+built before the cells landed.
+
+Parts that the review tried to break and could not are listed below.
+
+- The buffer loop with RS2 into its clamp at CODE = 100: 77.7 to 82.8
+  degrees, and gate_out 1.24 V above VSS at ss_cold and 1.11 V at ss and
+  125 C with the output stage as built.
+- VREFB at the first RELEASE with RS and RS2 both in their clamps: within
+  0.06 mV of its final value.
+- VSOFT2 before START2, settled: 4.0 to 6.6 mV at the corners and 7.0 mV at
+  ss and 125 C.
+- The bias edges at START2: IREF kicked by up to 5.3 mV, VSOFT moved by at
+  most 0.14 mV. RELEASE2, a load step of 10 to 15 uA on VREFB, moved VSOFT
+  by 0.09 to 0.35 mV.
+- The new states worked by hand: break before make at every edge,
+  including EN low and a restart, and reset and SGOOD_D clamping both
+  outputs.
+
+The review did not run mismatch seeds, extracted layout, a whole-IP or
+d_cosim run, the sequencer RTL, PGOOD2, or the noise or supply rejection of
+the second channel. Those that are in CI now run there.

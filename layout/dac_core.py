@@ -162,28 +162,50 @@ box("Metal1", SPINE[0], rs_top - 20.5, SPINE[1], array_top)
 label("Metal1", "VSS", pya.DPoint(sum(SPINE) / 2, array_top - 1))
 
 # ----------------------------------------------------------------------------
-# RS: four rppd segments in series, with an end dummy on each side
+# RS and RS2: four rppd segments each, interleaved, with an end dummy each side
 # ----------------------------------------------------------------------------
+# The segments run D A B B A A B B A D, so that both resistors share one
+# centroid. A is RS and B is RS2. Neighbours in a chain are strapped on
+# Metal1, and the hops over the other chain's pair are on Metal2.
+ORDER = [None, "RS", "RS2", "RS2", "RS", "RS", "RS2", "RS2", "RS", None]
 heads = []                          # bottom and top Metal1 of each segment
-for index in range(6):
+for index in range(len(ORDER)):
     x, y = -10.0 + 4.0 * index, rs_top - 19.89
     place(segment, x, y)
     heads.append((pya.DBox(x + 0.02, y - 0.43, x + 1.98, y - 0.13),
                   pya.DBox(x + 0.02, y + 19.59, x + 1.98, y + 19.89)))
 
-# series straps, alternately at the top and the bottom
-for first, end in ((1, 1), (2, 0), (3, 1)):
-    draw("Metal1", heads[first][end] + heads[first + 1][end])
+
+def hop(first, second, end):
+    for index in (first, second):
+        via("Metal1", "Metal2", heads[index][end].center().x, heads[index][end].center().y,
+            columns=2)
+    y = heads[first][end].center().y
+    box("Metal2", heads[first][end].center().x - 0.4, y - 0.2,
+        heads[second][end].center().x + 0.4, y + 0.2)
+
+
+# RS from VREFB: 1, 4, 5, 8. RS2 from VREFB2: 2, 3, 6, 7.
+hop(1, 4, 1)
+draw("Metal1", heads[4][0] + heads[5][0])
+hop(5, 8, 1)
+draw("Metal1", heads[2][1] + heads[3][1])
+hop(3, 6, 0)
+draw("Metal1", heads[6][1] + heads[7][1])
 
 # end dummies to the spine and to the bottom tap row
+last = len(ORDER) - 1
 for head in heads[0]:
     draw("Metal1", head + pya.DPoint(SPINE[1] - 0.1, head.bottom))
-for head in heads[5]:
+for head in heads[last]:
     draw("Metal1", head + pya.DPoint(head.right + 1.0, head.bottom))
-box("Metal1", heads[5][0].right + 0.5, heads[5][0].bottom, heads[5][0].right + 1.0, TAP_Y + 0.4)
+box("Metal1", heads[last][0].right + 0.5, heads[last][0].bottom, heads[last][0].right + 1.0,
+    TAP_Y + 0.4)
 
 label("Metal1", "VREFB", heads[1][0].center())
-label("Metal1", "VSOFT", heads[4][0].center())
+label("Metal1", "VSOFT", heads[8][0].center())
+label("Metal1", "VREFB2", heads[2][0].center())
+label("Metal1", "VSOFT2", heads[7][0].center())
 
 os.makedirs(os.path.dirname(OUTPUT), exist_ok=True)
 ly.write(OUTPUT)

@@ -119,27 +119,31 @@ def corner_table(argument, columns):
 
 
 def ramp_plot(png, arguments):
-    runs = [corner_table(argument, ["time", "vsoft"]) for argument in arguments]
+    runs = [corner_table(argument, ["time", "vsoft", "vsoft2"]) for argument in arguments]
     figure, (whole, end) = plt.subplots(1, 2, figsize=SIZE, dpi=DPI,
                                         gridspec_kw={"width_ratios": [2, 1]})
     for corner, table in runs:
         colour = CORNER_COLOURS.get(corner)
         whole.plot(table["time"] * 1e6, table["vsoft"], linewidth=0.8, color=colour,
-                   label=corner)
+                   label=f"{corner} VSOFT")
+        whole.plot(table["time"] * 1e6, table["vsoft2"], linewidth=0.8, color=colour,
+                   linestyle="--", label=f"{corner} VSOFT2")
         end.plot(table["time"] * 1e6, table["vsoft"] * 1e3, linewidth=0.8, color=colour)
+        end.plot(table["time"] * 1e6, table["vsoft2"] * 1e3, linewidth=0.8, color=colour,
+                 linestyle="--")
     finish = max(float(table["time"][-1]) for _, table in runs) * 1e6
     whole.set_xlabel("time (us)")
-    whole.set_ylabel("VSOFT (V)")
+    whole.set_ylabel("VSOFT, VSOFT2 (V)")
     whole.legend(loc="upper left", fontsize=8)
     end.set_xlim(finish - 60, finish)
     end.set_ylim(780, 810)
     end.set_xlabel("time (us)")
-    end.set_ylabel("VSOFT (mV)")
-    end.set_title("end of the ramp", fontsize=9)
+    end.set_ylabel("VSOFT, VSOFT2 (mV)")
+    end.set_title("end of the second ramp", fontsize=9)
     for axes in (whole, end):
         axes.grid(True, alpha=0.3)
     corners = ", ".join(corner for corner, _ in runs)
-    figure.suptitle(f"VSOFT from power-up, ramp bench at {corners}", fontsize=10)
+    figure.suptitle(f"Sequenced run from power-up, ramp bench at {corners}", fontsize=10)
     save(figure, png)
 
 
@@ -216,7 +220,8 @@ def stability_plot(png, corner, folder):
     tables = stability.read_loops(pathlib.Path(folder))
     figure, (gain_axes, phase_axes) = plt.subplots(2, 1, figsize=(6.4, 4.8), dpi=DPI,
                                                    sharex=True)
-    for name, colour in (("code0", "tab:blue"), ("code100", "tab:orange")):
+    for name, colour in (("code0", "tab:blue"), ("code100", "tab:orange"),
+                         ("code100rs2", "tab:green")):
         table = tables[name]
         loop = stability.loop_gain(table)
         margin, crossover = stability.margins(table["frequency"], loop)

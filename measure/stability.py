@@ -19,7 +19,9 @@ from measure.waveform import MeasureError, read_table, report
 
 COLUMNS = ["frequency", "vx_re", "vx_im", "vy_re", "vy_im", "it_re", "it_im"]
 LOOPS = {"code0": "buffer, CODE = 0", "code100": "buffer, CODE = 100",
+         "code100rs2": "buffer, CODE = 100 with RS2 into its clamp",
          "helper0": "VBN helper, CODE = 0", "helper100": "VBN helper, CODE = 100"}
+BUFFER = ["code0", "code100", "code100rs2"]
 
 
 def loop_gain(table):
@@ -62,9 +64,10 @@ def measure(tables):
         except MeasureError as error:
             raise MeasureError(f"{LOOPS[name]}: {error}") from None
     return {
-        "pm_deg": min(results["code0"][0], results["code100"][0]),
-        "gbw_mhz": min(results["code0"][1], results["code100"][1]) * 1e-6,
+        "pm_deg": min(results[name][0] for name in BUFFER),
+        "gbw_mhz": min(results[name][1] for name in BUFFER) * 1e-6,
         "helper_pm_deg": min(results["helper0"][0], results["helper100"][0]),
+        "pm_rs2_deg": results["code100rs2"][0],
     }
 
 

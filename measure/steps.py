@@ -4,10 +4,13 @@
 """Figures of the steps bench, read from steps.dat in $SIGNOFF_DIR.
 
 The channel is stepped through CODE 100 to 0 and then DONE, one code every
-1.2 us, with MARK holding the code (-1 in DONE, -2 afterwards). VSOFT of
-each code is read 50 ns before the code changes. After that VSOFT is forced
-from 0.8 V to 0, once with CODE = 100 (SWEEP = 1) and once with CODE = 0
-(SWEEP = 2), and I_FORCE is the current that the forcing source delivers.
+0.9 us after 1.2 us of code 100, with MARK holding the code (-1 in DONE, -2 afterwards, -3 before
+the count). VSOFT of each code is read 50 ns before the code changes. After
+that VSOFT is forced from 0.8 V to 0, once with CODE = 100 (SWEEP = 1) and
+once with CODE = 0 (SWEEP = 2), and I_FORCE is the current that the forcing
+source delivers. The DAC then drives VSOFT2 at CODE 100 (MARK 300), jumps
+to code 52 and steps down to 0 (MARK 200 + CODE) and ends in DONE2 (MARK -4),
+with MARK -5 before code 100 and across the jump.
 
     python3 -m measure.steps [TABLE]
 """
@@ -18,9 +21,13 @@ import numpy as np
 from measure.waveform import (MeasureError, check_time, crossings, read_table, report,
                               value_at)
 
-COLUMNS = ["time", "mark", "vsoft", "sweep", "i_force"]
+COLUMNS = ["time", "mark", "vsoft", "vsoft2", "sweep", "i_force"]
 START_CODE = 100
 DONE = -1
+SECOND_FIRST = 300
+SECOND_OFFSET = 200
+SECOND_TOP = 52         # codes 99 to 53 sit below 0.4 V and are not run
+DONE2 = -4
 COUNTED_ABOVE = 0.4
 REFERENCE_VOLTS = 0.8
 COMPLIANCE_DROP = 0.01
@@ -28,46 +35,82 @@ BEFORE_CHANGE = 50e-9
 MIN_HOLD = 0.2e-6
 
 
-def code_values(table):
-    """VSOFT for each code and DONE, 50 ns before the code changes.
+def mark_value(table, signal, mark, name):
+    """signal 50 ns before the end of the longest run of one MARK value.
 
     The bits switch a fraction of a nanosecond apart, so a code can also
     show for an instant between two others. Each code is read at the end
-    of its longest run, which must last at least MIN_HOLD.
+    of its longest run, which must last at least MIN_HOLD. A run that
+    lasts to the end of the table is read 50 ns before its end.
     """
     time = table["time"]
-    marks = np.rint(table["mark"]).astype(int)
-    vsoft = {}
-    for code in range(START_CODE, DONE - 1, -1):
-        rows = np.nonzero(marks == code)[0]
-        name = f"CODE {code}" if code >= 0 else "DONE"
-        if len(rows) == 0:
-            raise MeasureError(f"{name} never appears")
-        runs = np.split(rows, np.nonzero(np.diff(rows) != 1)[0] + 1)
-        longest = max(runs, key=lambda run: time[run[-1]] - time[run[0]])
-        if time[longest[-1]] - time[longest[0]] < MIN_HOLD:
-            raise MeasureError(f"{name} never holds for {MIN_HOLD * 1e6:.1f} us")
-        last = longest[-1]
-        if last + 1 >= len(time):
-            raise MeasureError(f"the run ends before {name} changes")
+    rows = np.nonzero(np.rint(table["mark"]).astype(int) == mark)[0]
+    if len(rows) == 0:
+        raise MeasureError(f"{name} never appears")
+    runs = np.split(rows, np.nonzero(np.diff(rows) != 1)[0] + 1)
+    longest = max(runs, key=lambda run: time[run[-1]] - time[run[0]])
+    if time[longest[-1]] - time[longest[0]] < MIN_HOLD:
+        raise MeasureError(f"{name} never holds for {MIN_HOLD * 1e6:.1f} us")
+    last = longest[-1]
+    change = time[last]
+    if last + 1 < len(time):
         level = table["mark"][last] - 0.5
         after = table["mark"][last + 1]
-        change = time[last] + (time[last + 1] - time[last]) * (table["mark"][last] - level) / (
+        change += (time[last + 1] - time[last]) * (table["mark"][last] - level) / (
             table["mark"][last] - after)
-        vsoft[code] = value_at(time, table["vsoft"], change - BEFORE_CHANGE)
+    return value_at(time, table[signal], change - BEFORE_CHANGE)
+
+
+def code_values(table):
+    """VSOFT for each code and DONE."""
+    vsoft = {}
+    for code in range(START_CODE, DONE - 1, -1):
+        name = f"CODE {code}" if code >= 0 else "DONE"
+        vsoft[code] = mark_value(table, "vsoft", code, name)
     return vsoft
 
 
-def step_figures(vsoft):
-    steps = [vsoft[code - 1] - vsoft[code] for code in range(1, START_CODE + 1)
-             if vsoft[code] > COUNTED_ABOVE]
+def second_values(table):
+    """VSOFT2 for code 100, codes 52 to 0 and DONE2."""
+    vsoft2 = {START_CODE: mark_value(table, "vsoft2", SECOND_FIRST, "VSOFT2 CODE 100")}
+    for code in range(SECOND_TOP, -1, -1):
+        vsoft2[code] = mark_value(table, "vsoft2", SECOND_OFFSET + code, f"VSOFT2 CODE {code}")
+    vsoft2[DONE] = mark_value(table, "vsoft2", DONE2, "DONE2")
+    return vsoft2
+
+
+def steps_above(levels, top, name):
+    """Steps from each code up to top to the next lower one, where the code's
+    level is above 0.4 V."""
+    steps = [levels[code - 1] - levels[code] for code in range(1, top + 1)
+             if levels[code] > COUNTED_ABOVE]
     if not steps:
-        raise MeasureError("VSOFT never rises above 0.4 V")
+        raise MeasureError(f"{name} never rises above 0.4 V")
+    return steps
+
+
+def step_figures(vsoft):
+    steps = steps_above(vsoft, START_CODE, "VSOFT")
     return {
         "step_min_mv": min(steps) * 1e3,
         "step_max_mv": max(steps) * 1e3,
         "first_mv": vsoft[START_CODE] * 1e3,
         "final_mv": vsoft[DONE] * 1e3,
+    }
+
+
+def second_figures(vsoft2):
+    # Step 53 to 52 was never run, so a code 52 above 0.4 V leaves a step
+    # that counts unmeasured.
+    if vsoft2[SECOND_TOP] > COUNTED_ABOVE:
+        raise MeasureError(f"VSOFT2 at code {SECOND_TOP} is above 0.4 V, so the codes "
+                           "skipped above it would count")
+    steps = steps_above(vsoft2, SECOND_TOP, "VSOFT2")
+    return {
+        "step2_min_mv": min(steps) * 1e3,
+        "step2_max_mv": max(steps) * 1e3,
+        "first2_mv": vsoft2[START_CODE] * 1e3,
+        "final2_mv": vsoft2[DONE] * 1e3,
     }
 
 
@@ -107,6 +150,7 @@ def measure(table):
     check_time(table["time"])
     figures = step_figures(code_values(table))
     figures["compliance_mv"] = compliance(sweep_table(table))
+    figures.update(second_figures(second_values(table)))
     return figures
 
 

@@ -16,12 +16,15 @@ class MeasureError(Exception):
 def read_table(path, columns):
     """Read an ngspice wrdata table (wr_vecnames, wr_singlescale) into arrays.
 
-    Every name in columns must be present and every value finite.
+    Every name in columns must be present and every value finite. Comment
+    lines (#) may only come before the header.
     """
     path = pathlib.Path(path)
     if not path.is_file():
         raise MeasureError(f"{path}: file not found")
     lines = [line.split() for line in path.read_text().splitlines() if line.strip()]
+    while lines and lines[0][0].startswith("#"):
+        lines.pop(0)
     if len(lines) < 3:
         raise MeasureError(f"{path}: fewer than two rows of data")
     header = lines[0]
@@ -42,7 +45,7 @@ def read_table(path, columns):
         rows.append(values)
 
     data = np.array(rows)
-    return {name: data[:, header.index(name)] for name in columns}
+    return {name: np.ascontiguousarray(data[:, header.index(name)]) for name in columns}
 
 
 def check_time(time, path="table"):

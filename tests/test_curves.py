@@ -9,7 +9,7 @@ import sys
 import numpy as np
 import pytest
 
-from measure import curves, steps
+from measure import curves, stability, steps
 from measure.waveform import MeasureError
 from tests.cases import dac_sweeps, densities, hysteresis, loops, staircase
 
@@ -146,7 +146,7 @@ def test_every_plot_written(tmp_path):
     staircase.write(dac_sweeps.table(), tmp_path / "steps.dat")
     staircase.write(hysteresis.sense_ramp(), tmp_path / "pgood.dat")
     loop, _ = loops.two_pole(source=1e-3)
-    for name in ("code0", "code100", "helper0", "helper100"):
+    for name in stability.LOOPS:
         staircase.write(loop, tmp_path / f"stability_{name}.dat")
     staircase.write(densities.flat(30e-9), tmp_path / "noise_done.dat")
     staircase.write(densities.one_pole(100e-9, 1e4), tmp_path / "noise_code50.dat")

@@ -41,19 +41,23 @@ def test_source_impedance_lowers_margin():
             < stability.margins(plain["frequency"], stability.loop_gain(plain))[0] - 5)
 
 
-@pytest.mark.parametrize("swap", [False, True])
-def test_worse_buffer_loop_either_way(swap):
+@pytest.mark.parametrize("poor_buffer", ["code0", "code100", "code100rs2"])
+def test_worse_buffer_loop_either_way(poor_buffer):
     good, _ = loops.two_pole(second=3e6, source=1e-3)
     poor, _ = loops.two_pole(second=3e5, source=1e-3)
-    tables = {"code0": good, "code100": poor, "helper0": poor, "helper100": good}
-    if swap:
-        tables = {"code0": poor, "code100": good, "helper0": good, "helper100": poor}
+    tables = {name: poor if name == poor_buffer else good for name in stability.BUFFER}
+    if poor_buffer == "code0":
+        tables.update(helper0=good, helper100=poor)
+    else:
+        tables.update(helper0=poor, helper100=good)
     figures = stability.measure(tables)
     assert figures["helper_pm_deg"] == pytest.approx(analytic(1000.0, 1e3, 3e5)[0], abs=0.3)
     margin, crossover = analytic(1000.0, 1e3, 3e5)
     assert figures["pm_deg"] == pytest.approx(margin, abs=0.3)
     assert figures["gbw_mhz"] == pytest.approx(min(crossover, analytic(1000.0, 1e3, 3e6)[1]) * 1e-6,
                                                rel=0.01)
+    rs2 = analytic(1000.0, 1e3, 3e5 if poor_buffer == "code100rs2" else 3e6)[0]
+    assert figures["pm_rs2_deg"] == pytest.approx(rs2, abs=0.3)
 
 
 def test_positive_feedback_fails():
@@ -82,7 +86,7 @@ def test_command(tmp_path):
     result = run_post(tmp_path)
     assert result.returncode == 0, result.stderr
     names = [line.split(" = ")[0] for line in result.stdout.splitlines()]
-    assert names == ["pm_deg", "gbw_mhz", "helper_pm_deg"]
+    assert names == ["pm_deg", "gbw_mhz", "helper_pm_deg", "pm_rs2_deg"]
 
 
 def test_worse_loop_picked_from_files(tmp_path):

@@ -9,6 +9,7 @@ dac_static codes, compliance and leakage of the current-sink DAC
 .include ../../cells/bias.spice
 .include ../../cells/dac_core.spice
 .include ../../cells/dac_switch.spice
+.include ../../cells/dac_select.spice
 .param vdd=3.3 vddd=1.2
 .option method=gear reltol=1e-4 abstol=1e-10
 
@@ -69,10 +70,12 @@ VREL    release 0      {vdd}
 * --------------------------------------------------------------------------
 * Bias, core and switches as wired in the channel
 * --------------------------------------------------------------------------
-XBIAS   vdda 0 iref nref vbn vbc vbp ibuf icmp run sink_en             bias
-XCORE   0 vbn nref d0 d1 d2 d3 d4 d5 d6 vrefb vsoft                 dac_core
+XBIAS   vdda 0 iref nref vbn vbc vbp ibuf icmp icmp2 run 0 sink_en             bias
+XCORE   0 vbn nref d0 d1 d2 d3 d4 d5 d6 vrefb vsoft vrefb2 vsoft2                 dac_core
 XSW     vdda 0 vbc vbp d0 d1 d2 d3 d4 d5 d6 b0 b1 b2 b3 b4 b5 b6
-+       b0n b1n b2n b3n b4n b5n b6n sink_en release vsoft dac_switch
++       b0n b1n b2n b3n b4n b5n b6n sink_en sum dac_switch
+XSEL    vdda 0 sum vsoft vsoft2 vrefb vrefb2 run 0 release 0 0
++       dac_select
 XLOAD   vsoft   0      cap_cmim w=36.5u l=36.5u
 
 * forcing source for the compliance sweep, open until then

@@ -8,7 +8,7 @@ import sys
 ROOT = pathlib.Path(__file__).parent.parent.parent
 
 
-def post_command(bench, path):
-    """Run python3 -m measure.BENCH on a table or folder."""
-    return subprocess.run([sys.executable, "-m", f"measure.{bench}", str(path)], cwd=ROOT,
+def post_command(bench, *paths):
+    """Run python3 -m measure.BENCH on tables or folders."""
+    return subprocess.run([sys.executable, "-m", f"measure.{bench}", *map(str, paths)], cwd=ROOT,
                           capture_output=True, text=True)
