@@ -160,13 +160,21 @@ pytest: venv
 	if [ $$status -eq 5 ]; then echo "pytest collected no tests"; exit 1; fi; \
 	exit $$status
 
-# The configurations run side by side, each line marked with its name
+# The configurations run side by side, each line marked with its name. The
+# channel's configuration takes two runs a core, because it starts its
+# longest runs, the whole-IP dips, last, and with one run a core the cores
+# idled while only those were left.
+CORES        := $(shell nproc)
+CHANNEL_JOBS := $(shell echo $$(( 2 * $(CORES) )))
+
 signoff: build venv
 	@pids=""; \
 	for config in $(CONFIGS); do \
 	    name=$$(basename $$config .toml); \
-	    echo "== signoff run $$config"; \
-	    ( set -o pipefail; $(SIGNOFF) run $$config 2>&1 | sed -u "s/^/$$name: /" ) & \
+	    jobs=$(CORES); \
+	    if [ $$name = divra ]; then jobs=$(CHANNEL_JOBS); fi; \
+	    echo "== signoff run -j $$jobs $$config"; \
+	    ( set -o pipefail; $(SIGNOFF) run -j $$jobs $$config 2>&1 | sed -u "s/^/$$name: /" ) & \
 	    pids="$$pids $$!"; \
 	done; \
 	status=0; \

@@ -11,8 +11,10 @@ Divra pgood bench, divider, bias and comparator on a slow ramp
 .include ../cells/pgood_comp.spice
 
 * The default solver, because with KLU seed 1 at ss_cold stopped on a too
-* small step at the rising trip (design notes, section 47)
-.option method=gear reltol=1e-4
+* small step at the rising trip (design notes, section 47). The operating
+* point goes straight to ngspice's transient start, because gmin stepping
+* fails in most seeds at ss_cold and took 4 s of each run before it.
+.option method=gear reltol=1e-4 noopiter gminsteps=0 srcsteps=0
 
 * ----------------------------------------------------------------------------
 * Supplies, references and controls

@@ -13,7 +13,10 @@ Divra steps bench, channel stepped through every code from bench sources
 .include ../cells/dac_switch.spice
 .include ../cells/dac_select.spice
 
-.option method=gear reltol=1e-4 abstol=1e-10 klu
+* The operating point goes straight to ngspice's transient start. Gmin and
+* source stepping fail on the extracted rppd bodies in every seed at ss_cold
+* and most at tt, and took 3.5 s of each run before the fallback.
+.option method=gear reltol=1e-4 abstol=1e-10 klu noopiter gminsteps=0 srcsteps=0
 
 * ----------------------------------------------------------------------------
 * Supplies and references

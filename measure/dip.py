@@ -1,17 +1,21 @@
 # ============================================================================
-# dip.py  dip bench figures from both supply dips
+# dip.py  dip bench figures from every supply dip
 # ============================================================================
 """Figures of the dip bench, read from the run folders in $SIGNOFF_DIR.
 
-dip_done/dip.dat and dip_ramp/dip.dat each hold a whole-IP ramp in which
-VDDA dips once, in DONE and in the middle of the ramp, and dip_vddd/dip.dat
-one in which VDDD dips in the middle of the ramp. The dip lasts from the
-supply's first fall below DIP_FRACTION of its level to its return to within
-5% of its level before the dip. rise_mv is the largest rise of VSOFT,
-within one clock period after the dip, above its value at the end of the
-dip. restart_clocks counts the clock edges from the RELEASE edge of the
-ramp that follows the dip to its DONE edge, 101 for a full ramp. final_mv
-is VSOFT 20 us after that DONE edge. Each is the worst of the three dips.
+dip_vdda/dip.dat holds a whole-IP run in which VDDA dips twice, first in
+the middle of the ramp and then in DONE after the restarted ramp.
+dip_vddd/dip.dat holds one in which VDDD dips once in the middle of the
+ramp. CASES lists the dips of each run in time order, and a run with any
+other dips fails.
+
+A dip lasts from the supply's fall below DIP_FRACTION of its level to its
+return to within 5% of its level before the dip. For each dip, rise_mv is
+the largest rise of VSOFT, within one clock period after the dip, above its
+value at the end of the dip. restart_clocks counts the clock edges from the
+RELEASE edge of the ramp that follows the dip to its DONE edge, 101 for a
+full ramp. final_mv is VSOFT 20 us after that DONE edge, and that read must
+come before the next dip starts. Each figure is the worst over all dips.
 
     python3 -m measure.dip [FOLDER]
 """
@@ -23,9 +27,10 @@ from measure.ramp import edge_before, midpoint
 from measure.waveform import (MeasureError, check_time, crossings, each_run, report,
                               run_tables, value_at)
 
-# each run and the supply that dips in it
-CASES = {"done": "vdda", "ramp": "vdda", "vddd": "vddd"}
-COLUMNS = ["time", "vsoft", "clk", "release", "done", "vdda", "vddd"]
+# each run and its dips in time order
+CASES = {"vdda": ["vdda", "vdda"], "vddd": ["vddd"]}
+SUPPLIES = ["vdda", "vddd"]
+COLUMNS = ["time", "vsoft", "clk", "release", "done", *SUPPLIES]
 DIP_FRACTION = 0.8
 RECOVERED = 0.95
 AFTER_DONE = 20e-6
@@ -33,11 +38,12 @@ NOMINAL = 0.8
 FULL_RAMP = 101
 
 
-def dip_window(time, supply):
-    """Start and end of the first dip of a supply after power-up.
+def dip_windows(time, supply):
+    """Start and end of every dip of a supply after power-up.
 
-    The supply's level is its median over the run, which the dip and the
-    power-up are too short to move.
+    The supply's level is its median over the run, which the dips and the
+    power-up are too short to move. A fall that comes before the supply has
+    recovered from the previous one belongs to that dip.
     """
     level = float(np.median(supply))
     if level <= 0:
@@ -45,25 +51,52 @@ def dip_window(time, supply):
     up = np.nonzero(supply > DIP_FRACTION * level)[0]
     if len(up) == 0:
         raise MeasureError("the supply never rises above the dip level")
+
     falls = crossings(time[up[0]:], supply[up[0]:], DIP_FRACTION * level, rising=False)
-    if len(falls) == 0:
-        raise MeasureError("the supply never dips")
-    before = value_at(time, supply, falls[0] - 0.2e-6)
-    back = crossings(time, supply, RECOVERED * before)
-    back = back[back > falls[0]]
-    if len(back) == 0:
-        raise MeasureError("the supply never returns after the dip")
-    return falls[0], back[0]
+    windows = []
+    for fall in falls:
+        if windows and fall < windows[-1][1]:
+            continue
+        before = value_at(time, supply, fall - 0.2e-6)
+        back = crossings(time, supply, RECOVERED * before)
+        back = back[back > fall]
+        if len(back) == 0:
+            raise MeasureError("the supply never returns after the dip")
+        windows.append((float(fall), float(back[0])))
+    return windows
 
 
-def one_dip(table, supply="vdda"):
+def find_dips(table, listed):
+    """Start, end and supply of every dip, checked against the listed ones."""
+    found = []
+    for name in SUPPLIES:
+        try:
+            windows = dip_windows(table["time"], table[name])
+        except MeasureError as error:
+            raise MeasureError(f"{name.upper()}: {error}") from None
+        expected = listed.count(name)
+        if expected and not windows:
+            raise MeasureError(f"{name.upper()} never dips")
+        if len(windows) != expected:
+            noun = "dip" if len(windows) == 1 else "dips"
+            raise MeasureError(f"{len(windows)} {name.upper()} {noun} found, "
+                               f"the run makes {expected}")
+        found += [(start, end, name) for start, end in windows]
+
+    found.sort()
+    order = [name for _, _, name in found]
+    if order != list(listed):
+        raise MeasureError(f"dips of {', '.join(order).upper()} in that order, "
+                           f"the run makes {', '.join(listed).upper()}")
+    return found
+
+
+def recovery(table, edges, period, end, stop):
+    """Rise, restart clocks and final VSOFT after a dip that ends at end.
+
+    stop is the start of the next dip, or the end of the run.
+    """
     time, vsoft = table["time"], table["vsoft"]
-    check_time(time)
-    start, end = dip_window(time, table[supply])
-    edges = crossings(time, table["clk"], midpoint(table["clk"], "CLK"))
-    if len(edges) < 2:
-        raise MeasureError("the clock never runs")
-    period = float(np.median(np.diff(edges)))
     reference = value_at(time, vsoft, end)
     window = (time > end) & (time <= end + period)
     if not np.any(window) or time[-1] < end + period:
@@ -72,23 +105,52 @@ def one_dip(table, supply="vdda"):
 
     after = time > end
     later = {name: table[name][after] for name in COLUMNS}
-    try:
-        release = edge_before(later["time"], edges[edges > end], later["release"], "RELEASE")
-        done = edge_before(later["time"], edges[edges > end], later["done"], "DONE")
-    except MeasureError as error:
-        raise MeasureError(f"after the dip: {error}") from None
+    following = edges[edges > end]
+    release = edge_before(later["time"], following, later["release"], "RELEASE")
+    done = edge_before(later["time"], following, later["done"], "DONE")
+
+    # The read must not see the next dip
+    read = following[done] + AFTER_DONE
+    if read >= stop:
+        raise MeasureError(f"VSOFT is read at {read * 1e6:.1f} us, after the next dip "
+                           f"starts at {stop * 1e6:.1f} us")
     return {
         "rise": rise,
         "clocks": done - release,
-        "final": value_at(time, vsoft, edges[edges > end][done] + AFTER_DONE),
+        "final": value_at(time, vsoft, read),
     }
+
+
+def run_dips(table, listed):
+    """Figures of every dip of one run, in time order."""
+    time = table["time"]
+    check_time(time)
+    dips = find_dips(table, listed)
+
+    edges = crossings(time, table["clk"], midpoint(table["clk"], "CLK"))
+    if len(edges) < 2:
+        raise MeasureError("the clock never runs")
+    period = float(np.median(np.diff(edges)))
+
+    # Each dip counted within its own supply
+    results = []
+    for index, (start, end, name) in enumerate(dips):
+        number = [supply for _, _, supply in dips[:index + 1]].count(name)
+        stop = dips[index + 1][0] if index + 1 < len(dips) else np.inf
+        try:
+            results.append(recovery(table, edges, period, end, stop))
+        except MeasureError as error:
+            raise MeasureError(f"after {name.upper()} dip {number}: {error}") from None
+    return results
 
 
 def measure(tables):
     if len(tables) != len(CASES):
         raise MeasureError(f"{len(tables)} runs, the bench makes {len(CASES)}")
     runs = list(zip(tables, CASES.values()))
-    results = each_run([f"dip_{case}" for case in CASES], runs, lambda run: one_dip(*run))
+    results = [result for dips in each_run([f"dip_{case}" for case in CASES], runs,
+                                           lambda run: run_dips(*run))
+               for result in dips]
     return {
         "rise_mv": max(result["rise"] for result in results) * 1e3,
         "restart_clocks": float(max((result["clocks"] for result in results),

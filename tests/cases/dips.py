@@ -1,13 +1,46 @@
 # ============================================================================
 # dips.py  synthetic dip-bench tables with known figures
 # ============================================================================
+import dataclasses
+
 import numpy as np
 
 from tests.cases.staircase import FIRST_EDGE, PERIOD, STEP, clock, edge_time
 
 DIP_START = 0.45e-6       # after the clock edge, as the benches place it
 DIP_LENGTH = 1.5e-6
+SUPPLY_EDGE = 50e-9
 LOW = {"vdda": 2.0, "vddd": 0.5}
+
+# clock edges of the benches
+RELEASE_EDGE = 9
+RAMP_DIP = 60             # CODE 50 to 49
+DONE_DIP = 176            # 11 clocks after the DONE of the first restart
+RUN_END = 730e-6
+
+
+@dataclasses.dataclass
+class Dip:
+    """One supply dip after clock edge edge, and the ramp that follows.
+
+    The ramp's RELEASE edge comes restart clocks after edge, and it has
+    steps codes and ends on final. jump is a step of VSOFT 0.3 us after the
+    dip ends, held for 1 us.
+    """
+    edge: int
+    supply: str = "vdda"
+    restart: int = 4
+    steps: int = 100
+    jump: float = 0.0
+    final: float = 0.8
+
+    @property
+    def start(self):
+        return FIRST_EDGE + self.edge * PERIOD + DIP_START
+
+    @property
+    def end(self):
+        return self.start + DIP_LENGTH
 
 
 def ramp_from(time, release_edge, steps, final):
@@ -19,37 +52,50 @@ def ramp_from(time, release_edge, steps, final):
     return vsoft
 
 
-def dip_run(dip_edge, first_release=8, restart=4, steps=100, jump=0.0, final=0.8,
-            stop=600e-6, spacing=10e-9, vdda=3.3, vddd=1.2, supply="vdda"):
-    """A ramp, a dip of one supply after clock edge dip_edge, and the ramp
-    that follows.
+def supply_wave(time, level, low, dips):
+    """A supply rising in 10 us, then falling to low for each dip."""
+    times, values = [0.0, 10e-6], [0.0, level]
+    for dip in dips:
+        times += [dip.start, dip.start + SUPPLY_EDGE, dip.end - SUPPLY_EDGE, dip.end]
+        values += [level, low, low, level]
+    return np.interp(time, times, values)
 
-    The second RELEASE edge comes restart clocks after the dip edge, and its
-    ramp has steps codes. jump is a step of VSOFT 0.3 us after the dip ends,
-    held for 1 us.
+
+def dip_run(*dips, first_release=RELEASE_EDGE, stop=RUN_END, spacing=10e-9, vdda=3.3,
+            vddd=1.2):
+    """A full ramp, then each dip in order with the ramp that follows it.
+
+    A dip cuts off the ramp before it, whether or not that ramp has reached
+    DONE, and VSOFT falls linearly to 0 V by the time the supply starts to
+    return.
     """
     time = np.arange(0, stop, spacing)
-    dip_from = FIRST_EDGE + dip_edge * PERIOD + DIP_START
-    dip_to = dip_from + DIP_LENGTH
     levels = {"vdda": vdda, "vddd": vddd}
-    supplies = {}
-    for name, level in levels.items():
-        low = LOW[name] if name == supply else level
-        supplies[name] = np.interp(time, [0, 10e-6, dip_from, dip_from + 50e-9,
-                                          dip_to - 50e-9, dip_to],
-                                   [0, level, level, low, low, level])
+    supplies = {name: supply_wave(time, level, LOW[name],
+                                  [dip for dip in dips if dip.supply == name])
+                for name, level in levels.items()}
 
-    second = dip_edge + restart
-    vsoft = ramp_from(time, first_release, steps, final)
-    vsoft[time >= dip_from] = 0.0
-    vsoft += ramp_from(time, second, steps, final) * (time >= edge_time(second))
-    vsoft += jump * ((time >= dip_to + 0.3e-6) & (time < dip_to + 1.3e-6))
+    # ramps as release edge, codes, final value, and the time they are cut
+    ramps = [(first_release, 100, 0.8)]
+    ramps += [(dip.edge + dip.restart, dip.steps, dip.final) for dip in dips]
+    cuts = [dip.start for dip in dips] + [np.inf]
+    begins = [0.0] + cuts[:-1]
 
-    release = ((time >= edge_time(first_release) + 10e-9) & (time < dip_from)) | (
-        time >= edge_time(second) + 10e-9)
-    first_done = edge_time(first_release + steps + 1) + 10e-9
-    done = ((time >= first_done) & (time < dip_from)) | (
-        time >= edge_time(second + steps + 1) + 10e-9)
+    vsoft = np.zeros_like(time)
+    release = np.zeros(time.shape, bool)
+    done = np.zeros(time.shape, bool)
+    for (release_edge, steps, final), begin, cut in zip(ramps, begins, cuts):
+        live = (time >= begin) & (time < cut)
+        vsoft[live] = ramp_from(time, release_edge, steps, final)[live]
+        release |= live & (time >= edge_time(release_edge) + 10e-9)
+        done |= live & (time >= edge_time(release_edge + steps + 1) + 10e-9)
+
+    for dip in dips:
+        low_end = dip.end - SUPPLY_EDGE
+        during = (time >= dip.start) & (time < low_end)
+        before = np.interp(dip.start - 1e-9, time, vsoft)
+        vsoft[during] = before * (low_end - time[during]) / (low_end - dip.start)
+        vsoft += dip.jump * ((time >= dip.end + 0.3e-6) & (time < dip.end + 1.3e-6))
     return {
         "time": time,
         "vsoft": vsoft,

@@ -1,6 +1,6 @@
-Divra dip bench, whole IP with a VDDA dip after the ramp
+Divra dip bench, whole IP with VDDA dips mid-ramp and in DONE
 * ==========================================================================
-* dip_done.sp  VDDA dip to 2.0 V in DONE, then the restarted ramp
+* dip_vdda.sp  two VDDA dips to 2.0 V, each with its restarted ramp
 * ==========================================================================
 
 .lib cornerMOShv.lib mos_tt
@@ -10,9 +10,10 @@ Divra dip bench, whole IP with a VDDA dip after the ramp
 
 .model divra_sequencer d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/sequencer.vvp"]
 
-.param period  = 2.5u
-.param t_reset = 14.7u
-.param t_dip   = 286u
+.param period     = 2.5u
+.param t_reset    = 14.7u
+.param t_ramp_dip = 151u
+.param t_done_dip = 441u
 .option method=gear reltol=1e-4 xtrtol=3 klu
 
 * ----------------------------------------------------------------------------
@@ -20,11 +21,18 @@ Divra dip bench, whole IP with a VDDA dip after the ramp
 * ----------------------------------------------------------------------------
 * The supplies rise in 10 us from zero and the run starts from that state,
 * because no operating point of the whole channel with its latches was
-* found at ss_cold. VDDA then dips to 2.0 V for 1.5 us, from 0.45 us after
-* the clock edge at t_dip, so that the dip ends 0.5 us before the next edge.
-* The clock edge at t_dip comes 10 us after the DONE edge.
-VVDDA   vdda_s  0      pwl(0 0 10u {vdd} {t_dip+0.45u} {vdd} {t_dip+0.5u} 2.0
-+                          {t_dip+1.95u} 2.0 {t_dip+2u} {vdd})
+* found at ss_cold. VDDA then dips to 2.0 V twice for 1.5 us, from 0.45 us
+* after a clock edge, so that each dip ends 0.5 us before the next edge.
+* The edge at t_ramp_dip steps CODE from 50 to 49. The ramp that follows
+* reaches DONE at 413.5 us, and the edge at t_done_dip comes 11 clocks
+* later, so that VSOFT is read 20 us after that DONE with 8 us to spare
+* even if the restart is delayed by a few clocks. The second restarted
+* ramp reaches DONE at 703.5 us and is read at 723.5 us.
+VVDDA   vdda_s  0      pwl(0 0 10u {vdd}
++                          {t_ramp_dip+0.45u} {vdd} {t_ramp_dip+0.5u} 2.0
++                          {t_ramp_dip+1.95u} 2.0 {t_ramp_dip+2u} {vdd}
++                          {t_done_dip+0.45u} {vdd} {t_done_dip+0.5u} 2.0
++                          {t_done_dip+1.95u} 2.0 {t_done_dip+2u} {vdd})
 RVDDA   vdda_s  vdda   0.5
 VVDDD   vddd_s  0      pwl(0 0 10u {vddd})
 RVDDD   vddd_s  vddd   0.5
@@ -68,7 +76,7 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save v(vsoft) v(clk) v(xdut.xchan.release) v(done) v(vdda) v(vddd)
-tran 100n 580u uic
+tran 100n 730u uic
 let release = v(xdut.xchan.release)
 wrdata dip.dat vsoft clk release done vdda vddd
 .endc

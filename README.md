@@ -4,23 +4,31 @@ Divra is an embedded soft-start reference for a power-management chip on IHP SG1
 
 It uses the clocked current-sink technique of *A novel embedded soft-start circuit for SOC power supply* (Journal of Semiconductors, 2009), section 4. A buffer drives VREFB = VREF, and VSOFT hangs from VREFB through the rppd resistor RS (10.2 kohm). A 7-bit binary-weighted DAC sinks CODE x I0 (I0 = 0.8 uA) from VSOFT, so VSOFT = VREFB - RS x CODE x I0. The sequencer loads CODE = 100 and counts down to 0, and one clock later it switches the sink off, so no current flows in RS and VSOFT equals VREFB by construction.
 
+With the static pin SEQ high, the same DAC then ramps a second output, VSOFT2, for a second regulator that starts after the first. VSOFT2 hangs from VREFB through RS2, drawn beside RS, and has its own clamp, filter and PGOOD2 comparator. With SEQ low the IP behaves as a single channel and VSOFT2 stays clamped to VSS.
+
 ## 1. Block diagram
 
-The channel is hand-written SPICE on sg13_hv MOS, rppd and cap_cmim. The sequencer is SystemVerilog on the 1.2 V supply, and ten level shifters bring its outputs to VDDA.
+The channel is hand-written SPICE on sg13_hv MOS, rppd and cap_cmim. The sequencer is SystemVerilog on the 1.2 V supply, and fourteen level shifters bring its outputs to VDDA.
 
 ```
- VBG --[divider]--VREF--[vref_buffer]--VREFB--[RS]--+-- VSOFT --> 2 pF load, CF
-            |                ^ FB = VREFB            |
-            +--VPG, VPGL--[pgood_comp]--> PGOOD      +-- [dac_switch] <-- B0..B6, B0_N..B6_N
-                                                            |  D0..D6       DUMP follows VSOFT
- IREF --[bias]-- IDAC/NREF, VBN helper, VBC, VBP -------> [dac_core units]
-            +--- IBUF, ICMP --> vref_buffer, pgood_comp
- CLK, RST_N, EN, DIV --[sequencer]-- CODE, SINK_EN, RUN, RELEASE --[level_shifter x10]--> VDDA controls
-        ^ SGOOD_D                  +--> DONE                            ^ HOLD
- [supply_good] -- HOLD (VDDA), SGOOD_D (VDDD) --------------------------+
+ VBG --[divider]--VREF--[vref_buffer]--VREFB--+--[RS]--------------------+-- VSOFT  --> 2 pF load, CF
+            |               ^ FB = VREFB      |                          |
+            |                                 +--[RUN2 switch]--[RS2]----|----+-- VSOFT2 --> 2 pF, CF2
+            |                                                            |    |
+            |                                               SELECT1 [dac_select] SELECT2
+            |                                                           SUM
+            +--VPG, VPGL--[pgood_comp x2]--> PGOOD, PGOOD2               |
+                                                   [dac_switch] <-- B0..B6, B0_N..B6_N
+                                                         |  D0..D6    DUMP follows SUM
+ IREF --[bias]-- IDAC/NREF, VBN helper, VBC, VBP --> [dac_core units]
+            +--- IBUF, ICMP, ICMP2 --> vref_buffer, pgood_comp x2
+ CLK, RST_N, EN, DIV, SEQ --[sequencer]-- CODE, SINK_EN, RUN, RELEASE,
+                                          RUN2, SELECT1, SELECT2, RELEASE2 --[level_shifter x14]--> VDDA
+        ^ SGOOD_D                         +--> DONE, DONE2                          ^ HOLD
+ [supply_good] -- HOLD (VDDA), SGOOD_D (VDDD) ----------------------------------------+
 ```
 
-A bit that is off is steered to a node DUMP rather than switched off, so every unit keeps its current through the ramp. A follower holds DUMP at VSOFT, so a cascode drain sits at the same voltage whichever way its bit is steered, and each steering pair is driven by both outputs of its level shifter, so the bits of a carry change over at the same instants. A 12 pF cap_cmim (CF) at VSOFT makes a 0.15 us pole with RS. The sequencer is reset while SGOOD_D is low, and SGOOD_D is low whenever HOLD holds the level shifters, so any loss of supply-good clamps VSOFT and restarts a full ramp.
+A bit that is off is steered to a node DUMP rather than switched off, so every unit keeps its current through the ramp. The bits that are on feed one summing node, SUM, which a select pair connects to VSOFT or to VSOFT2. A follower holds DUMP at SUM, so a cascode drain sits at the same voltage whichever way its bit is steered, and each steering pair is driven by both outputs of its level shifter, so the bits of a carry change over at the same instants. A 12 pF cap_cmim (CF) at VSOFT makes a 0.15 us pole with RS. The sequencer is reset while SGOOD_D is low, and SGOOD_D is low whenever HOLD holds the level shifters, so any loss of supply-good clamps VSOFT and restarts a full ramp.
 
 The cells are listed below, one file each in cells/.
 
@@ -28,11 +36,12 @@ The cells are listed below, one file each in cells/.
 |---|---|
 | divider | 60 equal rppd units from VBG, VREF at 40/60, VPG at 32/60, VPGL at 31/60, cap_cmim filter, drawn by layout/divider.py |
 | vref_buffer | PMOS-input folded cascode, PMOS output stage, compensation returned through the NMOS cascode, drawn by layout/vref_buffer.py |
-| bias | cascoded NMOS reference from IREF, IBUF and ICMP copies, IDAC, VBN helper follower, VBC replica, PMOS mirror line VBP |
-| dac_core | 127 unit sinks and 4 reference units of 10u/10u, each its own instance, 64 dummies, RS, drawn by layout/dac_core.py |
-| dac_switch | one cascode per bit, steering pairs to VSOFT or DUMP, DUMP follower, VSOFT clamp and filter |
+| bias | cascoded NMOS reference from IREF, IBUF, ICMP and ICMP2 copies, IDAC, VBN helper follower, VBC replica, PMOS mirror line VBP |
+| dac_core | 127 unit sinks and 4 reference units of 10u/10u, each its own instance, 64 dummies, RS and RS2, drawn by layout/dac_core.py |
+| dac_switch | one cascode per bit, steering pairs to SUM or DUMP, DUMP follower |
+| dac_select | select pair from SUM to VSOFT or VSOFT2 with slowly opening gates, RS2 switch, both clamps and filters |
 | level_shifter | cross-coupled latch from VDDD to VDDA, forced to 0 by HOLD |
-| pgood_comp | PMOS-input comparator whose reference moves from VPG to VPGL once PGOOD is high, drawn by layout/pgood_comp.py |
+| pgood_comp | PMOS-input comparator whose reference moves from VPG to VPGL once PGOOD is high, drawn by layout/pgood_comp.py, one for each channel |
 | supply_good | holds every level shifter at 0 until VDDA and VDDD are both up, SGOOD_D low while HOLD is high |
 | divra_channel | the channel with its level shifters and the estimated wire loads of the nets between blocks |
 | divra | the channel and the sequencer (rtl/sequencer.sv) in ngspice's d_cosim |
@@ -125,13 +134,15 @@ The tests are the unit tests of the post-processors, then `signoff run` on every
 make test
 ```
 
-The sequencer's two command benches run alone with `signoff sim signoff/divra.toml logic` and `signoff sim signoff/divra.toml flow`. The logic bench (tb/run.sh) compiles tb/sequencer_tb.sv with rtl/sequencer.sv in Icarus. The testbench holds its own model of the state table and of the two-flop synchronisers, and compares every output with it in the middle of each clock and 1 ns after each fall of RST_N or SGOOD_D. Once RST_N has been asserted, each output that is unknown (x or z) at a check is counted for the reset test. It runs a whole ramp at each DIV, pulses EN, SGOOD_D and RST_N at eight points of the sequence for 200 ns to ten clocks, moves DIV within the ramp, and ends with 3000 random events from a fixed seed. The flow bench (flow/run.sh) runs the stock OpenROAD flow on the sequencer at 400 kHz with the slow and fast Liberty corners and a 5% derate, in about a minute, and reads the DRC, antenna and unrouted-net counts and each corner's worst slack from the flow's reports.
+The sequencer's two command benches run alone with `signoff sim signoff/divra.toml logic` and `signoff sim signoff/divra.toml flow`. The logic bench (tb/run.sh) compiles tb/sequencer_tb.sv with rtl/sequencer.sv in Icarus. The testbench holds its own model of the state table of both channels and of the two-flop synchronisers, and compares every output with it in the middle of each clock and 1 ns after each fall of RST_N or SGOOD_D. Once RST_N has been asserted, each output that is unknown (x or z) at a check is counted for the reset test. It runs whole sequences at each DIV with SEQ low and high, pulses EN, SGOOD_D and RST_N at sixteen points of the sequence, among them every state of the second ramp, for 200 ns to ten clocks, moves DIV within both ramps and SEQ in every state, and ends with 3000 random events from a fixed seed. The flow bench (flow/run.sh) runs the stock OpenROAD flow on the sequencer at 400 kHz with the slow and fast Liberty corners and a 5% derate, in about a minute, and reads the DRC, antenna and unrouted-net counts and each corner's worst slack from the flow's reports.
 
 The channel model (model/) reads like the channel's equations: VSOFT(CODE) = VREFB - (RS + ROUT) x sum of b_i x I_i(VSOFT), with VREFB = VREF + VOS and I_i = 2^i x I0 x g(VSOFT) x (1 + e_i), where g is the DAC's compliance, 1 at 0.8 V. Its bench, `signoff sim signoff/divra.toml model`, runs benches/model.sp once at each corner and sample, so that every analysis shares one mismatch draw. It steps the channel through CODE = 63 to 0, forces VSOFT down from 0.85 V at CODE = 0 and at each bit alone, and runs .noise of the divider, buffer and VSOFT. From that run it fits RS, VOS, ROUT, I0 and g over all bits together, the step's time constant and the noise densities, predicts VSOFT for every code above 0.4 V, and prints the worst distance from the transistors' VSOFT as agreement_mv. The bit errors e_i are zero in a run without mismatch, so the model is a binary DAC and a circuit that is not one fails the row. It then draws 1000 seeded mismatch ramps, with the unit spread from the kit's mismatch data or from the seeded run's bit errors, and prints the share whose every step is positive as monotonic_pct. The noise bench (benches/noise.sp) runs .noise of the channel in the DONE state and at CODE = 50, because ngspice has no periodic noise analysis, and prints the worse integral from 1 Hz to 1 MHz as vsoft_noise_uv.
 
 `make crossings` runs each block bench once at the corner crossings of design notes section 33, outside the sign-off.
 
 `make plots` writes the typical curves of the datasheet, doc/datasheet.md, into doc/ from bench runs that it keeps in build/plots, and reuses those runs while their tables are there. `make noise-check` compares the thermal noise of an rppd segment and of two on switches with 4kTR at tt.
+
+`make div-sweep` runs the sequenced ramp bench's deck with SEQ low at tt for DIV = 1, 2 and 3, three runs side by side, and writes each run's ramp time, final value, smallest and largest step and glitch to build/div_sweep/div_sweep.md. It is not part of CI, and its configuration is benches/div_sweep.toml.
 
 `make model-sweep` runs the model bench at the three corners and then draws 10,000 seeded mismatch ramps of each corner's fitted model for every DIV setting, and writes the table to build/model_sweep.md.
 

@@ -1,10 +1,10 @@
 # Divra soft-start reference, datasheet
 
-Divra ramps a regulator reference, VSOFT, from near 0 V to 0.8 V in 100 steps of 8 mV and then holds it on the reference. It is built on IHP SG13G2 with 3.3 V MOS, rppd resistors and MIM capacitors, and needs no pin or capacitor outside the IP. A buffer drives VREFB at VREF = 0.8 V, and VSOFT hangs from VREFB through RS (10.2 kohm). A 7-bit current-sink DAC draws CODE x I0 (I0 = 0.8 uA) from VSOFT, so VSOFT = VREFB - RS x CODE x I0. The sequencer loads CODE = 100, counts down one code a step and, one clock after CODE reaches 0, turns the sink off. No current then flows in RS, and VSOFT equals VREFB with no handover spur.
+Divra ramps a regulator reference, VSOFT, from near 0 V to 0.8 V in 100 steps of 8 mV and then holds it on the reference. It is built on IHP SG13G2 with 3.3 V MOS, rppd resistors and MIM capacitors, and needs no pin or capacitor outside the IP. A buffer drives VREFB at VREF = 0.8 V, and VSOFT hangs from VREFB through RS (10.2 kohm). A 7-bit current-sink DAC draws CODE x I0 (I0 = 0.8 uA) from VSOFT, so VSOFT = VREFB - RS x CODE x I0. The sequencer loads CODE = 100, counts down one code a step and, one clock after CODE reaches 0, turns the sink off. No current then flows in RS, and VSOFT equals VREFB with no handover spur. With the pin SEQ high the same DAC then ramps a second output, VSOFT2, through RS2 for a regulator that starts after the first.
 
 ## 1. Function and pins
 
-The IP runs from a 3.0 to 3.6 V analog supply and a 1.08 to 1.32 V logic supply over -40 to 125 C. It takes its reference from a 1.2 V bandgap voltage and a 3.2 uA bias current, and its timing from a 400 kHz clock. A supply-good cell holds every analog control in its safe state until both supplies are up: it releases once VDDA is above a threshold of 2.40 to 2.90 V, with at least 100 mV of hysteresis, and VDDD above 0.77 to 0.98 V (block bench at seven corner crossings, design notes, section 41). With mismatch, CI holds its release at most 2.95 V and its hold at least 2.1 V over 20 seeds at each of the three corners of section 3. PGOOD rises once VSOFT passes 0.64 V, and DONE rises once the ramp has ended.
+The IP runs from a 3.0 to 3.6 V analog supply and a 1.08 to 1.32 V logic supply over -40 to 125 C. It takes its reference from a 1.2 V bandgap voltage and a 3.2 uA bias current, and its timing from a 400 kHz clock. A supply-good cell holds every analog control in its safe state until both supplies are up: it releases once VDDA is above a threshold of 2.40 to 2.90 V, with at least 100 mV of hysteresis, and VDDD above 0.77 to 0.98 V (block bench at seven corner crossings, design notes, section 41). With mismatch, CI holds its release at most 2.95 V and its hold at least 2.1 V over 20 seeds at each of the three corners of section 3. PGOOD rises once VSOFT passes 0.64 V, and DONE rises once the ramp has ended. PGOOD2 and DONE2 do the same for VSOFT2.
 
 The pins are listed below, with the source and load that every testbench uses.
 
@@ -22,23 +22,34 @@ The pins are listed below, with the source and load that every testbench uses.
 | VSOFT | output | 0 to 0.8 V | soft-start reference | 2 pF cap_cmim |
 | PGOOD | output | VDDA | high once VSOFT has passed 0.64 V | 10 fF |
 | DONE | output | VDDD | high once the ramp has ended | 10 fF |
+| SEQ | input | VDDD | static, high runs the second ramp after the first | DC |
+| VSOFT2 | output | 0 to 0.8 V | second soft-start reference | 2 pF cap_cmim |
+| PGOOD2 | output | VDDA | high once VSOFT2 has passed 0.64 V | 10 fF |
+| DONE2 | output | VDDD | high once the second ramp has ended | 10 fF |
 
 ## 2. Operating sequence
 
-EN and the supply-good signal SGOOD_D each pass two synchronising flops, and the sequencer leaves OFF on the clock edge after both are through. EN low returns every state to OFF in the same way, while RST_N low or SGOOD_D low does so at once. The states and the controls that they drive are listed below.
+EN and the supply-good signal SGOOD_D each pass two synchronising flops, and the sequencer leaves OFF on the clock edge after both are through. DIV and SEQ are sampled on that edge. EN low returns every state to OFF in the same way, while RST_N low or SGOOD_D low does so at once, and OFF clamps both outputs. The states and the controls that they drive are listed below, where seq is the sampled SEQ.
 
-| State | Entered | Length | RUN | RELEASE | SINK_EN | CODE | DONE |
-|---|---|---|---|---|---|---|---|
-| OFF | reset, EN low or SGOOD_D low | | 0 | 0 | 0 | 0 | 0 |
-| START | EN and SGOOD_D high | one clock | 1 | 0 | 1 | 100 | 0 |
-| RAMP | end of START | 100 steps of 2^DIV clocks, then one clock | 1 | 1 | 1 | 100 to 0 | 0 |
-| DONE | one clock after CODE = 0 | until EN falls | 1 | 1 | 0 | 0 | 1 |
+| State | Entered | Length | RUN | RUN2 | RELEASE | RELEASE2 | SELECT1 | SELECT2 | SINK_EN | CODE | DONE | DONE2 |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| OFF | reset, EN low or SGOOD_D low | | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
+| START | EN and SGOOD_D high | one clock | 1 | seq | 0 | 0 | 1 | 0 | 1 | 100 | 0 | 0 |
+| RAMP | end of START | 100 steps of 2^DIV clocks, then one clock | 1 | seq | 1 | 0 | 1 | 0 | 1 | 100 to 0 | 0 | 0 |
+| DONE | one clock after CODE = 0 | until EN falls, one clock with SEQ high | 1 | seq | 1 | 0 | not seq | 0 | 0 | 0 | 1 | 0 |
+| PARK | end of DONE, SEQ high | one clock | 1 | 1 | 1 | 0 | 0 | 0 | 0 | 0 | 1 | 0 |
+| SELECT | end of PARK | one clock | 1 | 1 | 1 | 0 | 0 | 1 | 0 | 0 | 1 | 0 |
+| START2 | end of SELECT | one clock | 1 | 1 | 1 | 0 | 0 | 1 | 1 | 100 | 1 | 0 |
+| RAMP2 | end of START2 | as RAMP | 1 | 1 | 1 | 1 | 0 | 1 | 1 | 100 to 0 | 1 | 0 |
+| DONE2 | one clock after CODE = 0 | until EN falls | 1 | 1 | 1 | 1 | 0 | 1 | 0 | 0 | 1 | 1 |
 
 RUN powers the bias copies, the buffer and the comparator. While RELEASE is low an NMOS clamps VSOFT to VSS. The DAC already sinks the current of CODE = 100 during START, so when RELEASE rises and the clamp opens over about 0.3 us, VSOFT goes to the level of CODE = 100, about 0.11 V at tt. With DIV = 0 the ramp lasts 100 clocks (250 us), and DIV = 1, 2 and 3 give 500 us, 1 ms and 2 ms.
 
 Each bit that is off is steered to a node DUMP, which a follower holds at VSOFT, so every unit keeps its current through the ramp and a bit that is steered back moves no charge into VSOFT. A 12 pF filter capacitor at VSOFT forms a 0.15 us pole with RS. A loss of either supply raises HOLD, which forces every level shifter output to 0 and clamps VSOFT, and resets the sequencer, so a full ramp follows once the supplies are good again.
 
 PGOOD compares VSOFT with VPG (32/60 of VBG, 0.64 V). Once PGOOD is high the reference moves to VPGL (31/60 of VBG), which gives about 20 mV of hysteresis.
+
+The units, cascodes and steering are shared by both channels. The bits that are on feed a summing node, which a select pair connects to VSOFT (SELECT1) or to VSOFT2 (SELECT2), and the DUMP follower holds DUMP at that node. The select gates close in about 0.2 us and open over about 2 us, so that the channel charge of the VSOFT switch leaves through RS rather than onto the regulating VSOFT, and the PARK clock lets that edge end before SELECT2 closes. RS2 hangs from VREFB through a switch on RUN2, which closes at the first START while VSOFT is still clamped, so RS2 feeds the second clamp (about 5 mV at 78 uA) through the first ramp, and START2 adds no load step to VREFB. With SEQ low that switch stays open, no current flows in the second channel, and SELECT1 stays closed in DONE as in a single channel. RUN2 also powers the second comparator's bias copy ICMP2, and it changes only at START and in OFF.
 
 ## 3. Electrical characteristics
 

@@ -290,3 +290,12 @@ The sequenced ramp at tt (`signoff sim` on the tree of this note) read 9.24 mV a
 ## 50. Buffer output stage with RS2
 
 With SEQ high the buffer carries RS2's 78 uA into the second clamp through the first ramp, up to about 160 uA in all, against the 88 uA for which its output PMOS was sized. The review simulated gate_out 1.24 V above VSS at ss_cold and 1.11 V at ss and 125 C as built, and 77.7 to 82.8 degrees of margin at CODE = 100 with RS2, and a widened stage would only have cost margin at CODE = 0. The output stage was kept, which also keeps the drawn buffer, and the stability bench now probes the loop at CODE = 100 with RS2 loaded (77.6 degrees at ss_cold, `signoff sim` on the tree of this note).
+
+## 51. CI time with the second channel
+
+Before this work, CI took 1746 s of its 30 minutes on 8 cores (section 47). The second channel doubles the ramp bench's run (568 us for 310 us), adds the VSOFT2 case to every steps run, and adds about a hundred devices to every whole-IP run. Counted from the old run's time points and the new decks, CI would have grown by about a sixth, to about 34 minutes. The changes below were each checked on one bench at one corner before they were kept.
+
+- The sequenced ramp deck uses the trapezoidal method. At ss_cold and ff_hot the old ramp deck took 22 to 24% less time with every figure within 0.3 mV of the Gear run (glitch) and within 0.06 mV elsewhere, and the sequenced deck met every row at both corners with it. The startup and dip decks stopped on a too small step with it (at ss_cold during the VDDA ramp, at ff_hot at the VDDD dip) and keep Gear.
+- The steps bench holds each code for 0.9 us, five time constants of RS and the VSOFT filter at ss_cold, except code 100, which keeps its 1.2 us after RELEASE, and each pulse source stops after the count that it serves, because every edge of a source that still ran was a breakpoint. At ss_cold every figure moved by at most 0.008 mV against 1.2 us holds.
+- The steps and pgood benches go straight to ngspice's transient operating point. Gmin and source stepping failed there in almost every run anyway, and took 3.5 s of a 54 s steps run and 7 s of a 10.6 s pgood run at ss_cold. The steps figures moved by at most 0.006 mV and the PGOOD trips by at most 0.07 mV, within the 0.5 mV print step of the sense ramp, and at tt and ff_hot the trips were the same to 0.01 mV.
+- The channel's configuration runs with two runs a core (`make signoff`), because signoff starts the dip bench, whose rows are the project's own, after every bench of the locked rows, and the cores then idled while its decks ran.
