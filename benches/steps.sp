@@ -13,10 +13,7 @@ Divra steps bench, channel stepped through every code from bench sources
 .include ../cells/dac_switch.spice
 .include ../cells/dac_select.spice
 
-* The operating point goes straight to ngspice's transient start. Gmin and
-* source stepping fail on the extracted rppd bodies in every seed at ss_cold
-* and most at tt, and took 3.5 s of each run before the fallback.
-.option method=gear reltol=1e-4 abstol=1e-10 klu noopiter gminsteps=0 srcsteps=0
+.option method=gear reltol=1e-4 abstol=1e-10 klu
 
 * ----------------------------------------------------------------------------
 * Supplies and references
@@ -59,7 +56,7 @@ VIREFR  vss_r   0      1.0
 .param tstart = {tb + 7.5u}
 .param tjump  = {tstart + 2u + th}
 .param tcount = {tjump + 3*tc}
-.param tdone2 = {tcount + 52*tc}
+.param tdone2 = {tcount + 63*tc}
 VP0     p0      0      pulse(0     {vdd} {t1+th}              {te} {te} {1*tc-te}  {2*tc} 51)
 VP1     p1      0      pulse(0     {vdd} {t1+th+1*skew}       {te} {te} {2*tc-te}  {4*tc} 26)
 VP2     p2      0      pulse({vdd} 0     {t1+th+2*skew}       {te} {te} {4*tc-te}  {8*tc} 14)
@@ -74,15 +71,16 @@ VWIN    win     0      pwl(0 0 2u 0 {2u+te} 1 {tdone-tc/2} 1 {tdone-tc/2+te} 0)
 VHUND   hundred 0      pwl(0 0 {tsweep+8*skew} 0 {tsweep+8*skew+te} 1 {tsweep+9u+8*skew} 1
 +                          {tsweep+9u+8*skew+te} 0)
 
-* VSOFT2 case: code 100 from START2, then a jump to 52 and the count to 0,
-* because steps are only counted above 0.4 V. Bit i of the count from 52
-* is the square wave of the first case, in the phase that code 52 sets.
-VQ0     q0      0      pulse(0     {vdd} {tcount+11*skew}       {te} {te} {1*tc-te}  {2*tc} 27)
-VQ1     q1      0      pulse(0     {vdd} {tcount+12*skew}       {te} {te} {2*tc-te}  {4*tc} 14)
-VQ2     q2      0      pulse({vdd} 0     {tcount+13*skew}       {te} {te} {4*tc-te}  {8*tc} 7)
-VQ3     q3      0      pulse(0     {vdd} {tcount+4*tc+14*skew}  {te} {te} {8*tc-te}  {16*tc} 4)
-VQ4     q4      0      pulse({vdd} 0     {tcount+4*tc+15*skew}  {te} {te} {16*tc-te} {32*tc} 2)
-VQ5     q5      0      pulse({vdd} 0     {tcount+20*tc+16*skew} {te} {te} {32*tc-te} {64*tc} 1)
+* VSOFT2 case: code 100 from START2, then a jump to 63 and the count to 0,
+* because steps are only counted above 0.4 V, which code 63 stays under at
+* every corner. Bit i of the count from 63 starts high and first falls on
+* count edge 2^i.
+VQ0     q0      0      pulse({vdd} 0 {tcount+11*skew}        {te} {te} {1*tc-te}  {2*tc} 32)
+VQ1     q1      0      pulse({vdd} 0 {tcount+1*tc+12*skew}   {te} {te} {2*tc-te}  {4*tc} 16)
+VQ2     q2      0      pulse({vdd} 0 {tcount+3*tc+13*skew}   {te} {te} {4*tc-te}  {8*tc} 8)
+VQ3     q3      0      pulse({vdd} 0 {tcount+7*tc+14*skew}   {te} {te} {8*tc-te}  {16*tc} 4)
+VQ4     q4      0      pulse({vdd} 0 {tcount+15*tc+15*skew}  {te} {te} {16*tc-te} {32*tc} 2)
+VQ5     q5      0      pulse({vdd} 0 {tcount+31*tc+16*skew}  {te} {te} {32*tc-te} {64*tc} 1)
 VWIN2   win2    0      pwl(0 0 {tjump+12*skew} 0 {tjump+12*skew+te} 1 {tdone2-tc/2} 1
 +                          {tdone2-tc/2+te} 0)
 VHUND2  hundred2 0     pwl(0 0 {tstart} 0 {tstart+te} 1 {tjump+10*skew} 1
@@ -122,8 +120,8 @@ VREL2   release2 0     pwl(0 0 {tstart+2u} 0 {tstart+2u+te} {vdd})
 
 * MARK holds the code for the post-processor, -1 in DONE, -2 afterwards
 * and -3 before the count. In the VSOFT2 case it is 300 for code 100,
-* 200 + code for the count from 52, -5 before START2 and -4 in DONE2.
-* tsweep is 97.9 us, tb 115.4 us, and the run ends at 178.3 us.
+* 200 + code for the count from 63, -5 before START2 and -4 in DONE2.
+* tsweep is 97.9 us, tb 115.4 us, and the run ends at 188.2 us.
 BCODE   code    0      V = V(sink_en) > {vdd/2} ? (V(c0) + 2*V(c1) + 4*V(c2) + 8*V(c3)
 +                          + 16*V(c4) + 32*V(c5) + 64*V(c6)) / {vdd} : -1
 VPHASE  phase   0      pwl(0 -1 {t1-tc/2} -1 {t1-tc/2+te} 0 {tsweep-tc/2} 0 {tsweep-tc/2+te} 1
@@ -182,7 +180,7 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save v(vsoft) v(vsoft2) v(mark) v(sweep) vforce#branch
-tran 100n 178.3u
+tran 100n 188.2u
 let i_force = -vforce#branch
 wrdata steps.dat mark vsoft vsoft2 sweep i_force
 .endc

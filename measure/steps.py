@@ -9,7 +9,7 @@ the count). VSOFT of each code is read 50 ns before the code changes. After
 that VSOFT is forced from 0.8 V to 0, once with CODE = 100 (SWEEP = 1) and
 once with CODE = 0 (SWEEP = 2), and I_FORCE is the current that the forcing
 source delivers. The DAC then drives VSOFT2 at CODE 100 (MARK 300), jumps
-to code 52 and steps down to 0 (MARK 200 + CODE) and ends in DONE2 (MARK -4),
+to code 63 and steps down to 0 (MARK 200 + CODE) and ends in DONE2 (MARK -4),
 with MARK -5 before code 100 and across the jump.
 
     python3 -m measure.steps [TABLE]
@@ -26,7 +26,7 @@ START_CODE = 100
 DONE = -1
 SECOND_FIRST = 300
 SECOND_OFFSET = 200
-SECOND_TOP = 52         # codes 99 to 53 sit below 0.4 V and are not run
+SECOND_TOP = 63         # codes 99 to 64 sit below 0.4 V and are not run
 DONE2 = -4
 COUNTED_ABOVE = 0.4
 REFERENCE_VOLTS = 0.8
@@ -71,7 +71,7 @@ def code_values(table):
 
 
 def second_values(table):
-    """VSOFT2 for code 100, codes 52 to 0 and DONE2."""
+    """VSOFT2 for code 100, codes 63 to 0 and DONE2."""
     vsoft2 = {START_CODE: mark_value(table, "vsoft2", SECOND_FIRST, "VSOFT2 CODE 100")}
     for code in range(SECOND_TOP, -1, -1):
         vsoft2[code] = mark_value(table, "vsoft2", SECOND_OFFSET + code, f"VSOFT2 CODE {code}")
@@ -100,7 +100,7 @@ def step_figures(vsoft):
 
 
 def second_figures(vsoft2):
-    # Step 53 to 52 was never run, so a code 52 above 0.4 V leaves a step
+    # Step 64 to 63 was never run, so a code 63 above 0.4 V leaves a step
     # that counts unmeasured.
     if vsoft2[SECOND_TOP] > COUNTED_ABOVE:
         raise MeasureError(f"VSOFT2 at code {SECOND_TOP} is above 0.4 V, so the codes "

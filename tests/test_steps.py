@@ -140,9 +140,9 @@ def test_second_step_counted_from_its_upper_code():
     assert figures["step2_max_mv"] == pytest.approx(8.0, abs=1e-3)
 
 
-def test_second_code_52_above_400_mv_fails():
-    with pytest.raises(MeasureError, match="VSOFT2 at code 52 is above 0.4 V"):
-        steps.measure(dac_sweeps.table(errors2={52: 20e-3}))
+def test_second_code_63_above_400_mv_fails():
+    with pytest.raises(MeasureError, match="VSOFT2 at code 63 is above 0.4 V"):
+        steps.measure(dac_sweeps.table(errors2={63: 110e-3}))
 
 
 def test_second_first_and_final():
@@ -180,11 +180,11 @@ def test_missing_second_mark_fails(mark, name):
 
 
 def test_second_case_ignores_first_case_marks():
-    # VSOFT2 is read only under its own marks, so first-case code 52
-    # showing for 10 ns as the second case reaches code 52 changes nothing
+    # VSOFT2 is read only under its own marks, so first-case code 63
+    # showing for 10 ns as the second case reaches code 63 changes nothing
     data = dac_sweeps.table()
-    rows = np.nonzero(np.rint(data["mark"]) == 252)[0][:1]
-    data["mark"][rows] = 52
+    rows = np.nonzero(np.rint(data["mark"]) == 263)[0][:1]
+    data["mark"][rows] = 63
     figures = steps.measure(data)
     assert figures["step2_min_mv"] == pytest.approx(8.0, abs=1e-3)
     assert figures["step_min_mv"] == pytest.approx(8.0, abs=1e-3)

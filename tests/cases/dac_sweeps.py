@@ -36,7 +36,7 @@ def held_codes(order, levels, slow, start, spacing, previous=0.0):
 def table(errors=None, final=FINAL, slow=None, knee=0.35, current=80e-6, swap=False,
           spacing=10e-9, errors2=None, final2=FINAL, slow2=None):
     """A steps-bench table: codes 100 to 0, DONE, both compliance sweeps, then
-    VSOFT2 at code 100, codes 52 to 0 and DONE2.
+    VSOFT2 at code 100, codes 63 to 0 and DONE2.
 
     errors and errors2 add volts to the level of given codes, slow and slow2
     map a code to the time constant with which the output approaches its
@@ -73,8 +73,8 @@ def table(errors=None, final=FINAL, slow=None, knee=0.35, current=80e-6, swap=Fa
     levels2 = code_levels(errors2)
     levels2[-1] = final2
     levels2["gap"] = levels2[100]
-    order2 = [(-5, "gap", 1), (300, 100, 1), (-5, 52, 0.5)]
-    order2 += [(200 + code, code, 1) for code in range(52, -1, -1)] + [(-4, -1, 3)]
+    order2 = [(-5, "gap", 1), (300, 100, 1), (-5, 63, 0.5)]
+    order2 += [(200 + code, code, 1) for code in range(63, -1, -1)] + [(-4, -1, 3)]
     times2, marks2, vsoft2 = held_codes(order2, levels2, slow2 or {}, end, spacing)
     second = sum(len(grid) for grid in times2)
     first = sum(len(grid) for grid in times)

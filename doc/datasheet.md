@@ -138,6 +138,18 @@ The noise rows are the worse of two states, the DONE state and CODE = 50. Each i
 
 Every ramp was monotonic at every corner and DIV setting. DIV sets only how long each code is held, and the model's step settles within the 2.5 us of DIV = 0 (time constant 0.09 to 0.15 us), so the four DIV settings give the same steps.
 
+### 3.4 DIV settings on transistors
+
+`make div-sweep` runs the whole IP at tt with SEQ low for DIV = 1, 2 and 3, three runs side by side with the four drawn blocks extracted (benches/div_sweep.sp, which shares the ramp bench's body). The table below is its output (build/div_sweep/div_sweep.md) from the run on commit 66f883a, outside CI. Each step is read settled before the next code edge, counted while VSOFT is above 0.4 V.
+
+| DIV | Expected ramp | Ramp time | Final VSOFT | Smallest step | Largest step | Glitch |
+|---|---|---|---|---|---|---|
+| 1 | 500 us | 500.107 us | 799.744 mV | 7.963 mV | 8.017 mV | 2.431 mV |
+| 2 | 1000 us | 1000.115 us | 799.744 mV | 7.963 mV | 8.017 mV | 2.431 mV |
+| 3 | 2000 us | 2000.115 us | 799.744 mV | 7.963 mV | 8.017 mV | 2.431 mV |
+
+Every DIV setting met the limits of the first channel. The steps, the glitch and the final value are the same at every setting, because each code settles within one clock and a longer hold only waits longer at the same value.
+
 ## 4. Typical curves
 
 Every curve is written by `make plots` (measure/curves.py) from the bench runs that it keeps in build/plots, and each title names the bench and corner. The runs were made by `make plots` on commit 87d6d44, outside CI, with build/plots emptied first.
@@ -205,7 +217,7 @@ The following was not verified, or was verified only in part. Rows that are stil
 - Noise is estimated from .noise at two static states, because ngspice has no periodic noise analysis and its devices are silent in transient. Noise folded by the clocked steering and by the sequencer's edges is not included. The testbench's VBG and IREF are noiseless apart from their 100 ohm and 10 Mohm source resistances, so the noise of the bandgap and of the current reference adds to these figures. The thermal noise of the kit's rppd and of NMOS and PMOS on switches was checked against 4kTR by `make noise-check` at tt and by the `make crossings` run of design notes, section 33, at the seven crossings, with ratios of 1.000 to 1.013.
 - The whole IP was run only at tt, ss_cold and ff_hot. Each block's shortest bench was run once at seven crossings of MOS corner, supply, temperature and passives (design notes, section 33), and no whole-IP bench was run at a crossing.
 - supply_good releases HOLD at 2.402 to 2.897 V over the crossings, inside the architecture's 2.4 to 2.9 V by 2.5 and 2.8 mV (block bench outside CI, design notes, section 41). Two stacked MOS thresholds spread 0.49 V over the kit's corners, so the cell is centred in the window, and 20 mismatch seeds at each end crossing spread it by 1.3 and 1.5 mV (standard deviation). A part at the worst crossing and two standard deviations of mismatch may release a few millivolts outside the window. CI holds supply_good with 20 seeds at the three corners only, against the project's own rows of at most 2.95 V for the release and at least 2.1 V for the hold. The near-threshold dip of design review finding DR-14 was not run again on the present sizes.
-- Every whole-IP bench runs with DIV = 0. The ramps of 500 us to 2 ms were simulated only in the sequencer's testbench, at every DIV, and in the model, where a longer hold changes no step because the model's step settles within one clock.
+- Every whole-IP bench of CI runs with DIV = 0. The ramps of 500 us to 2 ms were run on transistors once, at tt with SEQ low, by `make div-sweep` (section 3.4), and at every DIV in the sequencer's testbench and the model. The second ramp was not run at DIV > 0 on transistors.
 - The sequencer is simulated as its RTL, in Icarus and through ngspice's d_cosim in the whole-IP benches. The stock flow places and routes it and reports its slack, but its netlist after the flow is not simulated, its layout is not merged with the analog cells, and the flow's own LVS fails as installed and was not run.
 - Four blocks are drawn (dac_core, divider, vref_buffer and pgood_comp). bias, dac_switch, level_shifter and supply_good are simulated as their schematics, with estimated wire loads on the nets between blocks.
 - The drawn blocks are extracted with capacitance only, by signoff's extractor alone. Wire resistance inside them is not simulated, and the 2.0 pF that the extraction gives the core's VBN to VSS has not been confirmed by a second extractor. The extractor gives each rppd body a net of its own, tied to nothing but about 2.8 fF to VSS and small couplings, so that capacitance does not load the resistors' ends as it would in silicon (design notes, section 47).

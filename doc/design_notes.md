@@ -297,5 +297,6 @@ Before this work, CI took 1746 s of its 30 minutes on 8 cores (section 47). The 
 
 - The sequenced ramp deck uses the trapezoidal method. At ss_cold and ff_hot the old ramp deck took 22 to 24% less time with every figure within 0.3 mV of the Gear run (glitch) and within 0.06 mV elsewhere, and the sequenced deck met every row at both corners with it. The startup and dip decks stopped on a too small step with it (at ss_cold during the VDDA ramp, at ff_hot at the VDDD dip) and keep Gear.
 - The steps bench holds each code for 0.9 us, five time constants of RS and the VSOFT filter at ss_cold, except code 100, which keeps its 1.2 us after RELEASE, and each pulse source stops after the count that it serves, because every edge of a source that still ran was a breakpoint. At ss_cold every figure moved by at most 0.008 mV against 1.2 us holds.
-- The steps and pgood benches go straight to ngspice's transient operating point. Gmin and source stepping failed there in almost every run anyway, and took 3.5 s of a 54 s steps run and 7 s of a 10.6 s pgood run at ss_cold. The steps figures moved by at most 0.006 mV and the PGOOD trips by at most 0.07 mV, within the 0.5 mV print step of the sense ramp, and at tt and ff_hot the trips were the same to 0.01 mV.
+- The pgood bench goes straight to ngspice's transient operating point. Gmin and source stepping failed there in most runs at ss_cold anyway, and took 7 s of a 10.6 s run. The PGOOD trips moved by at most 0.07 mV, within the 0.5 mV print step of the sense ramp, and at tt and ff_hot they were the same to 0.01 mV. The steps bench was tried the same way and keeps ngspice's default sequence, because at ff_hot, where gmin stepping converges in 0.3 s, the transient start either stopped on a too small step or ran for minutes.
+- The VSOFT2 case of the steps bench counts from code 63, not 100. Only steps above 0.4 V are judged, and a first count from 52 left VSOFT2 above 0.4 V at ff_hot, where I0 runs about 7% low, which the post-processor caught.
 - The channel's configuration runs with two runs a core (`make signoff`), because signoff starts the dip bench, whose rows are the project's own, after every bench of the locked rows, and the cores then idled while its decks ran.
