@@ -14,7 +14,11 @@ Divra dip bench, whole IP with VDDA dips mid-ramp and in DONE
 .param t_reset    = 14.7u
 .param t_ramp_dip = 151u
 .param t_done_dip = 441u
-.option method=gear reltol=1e-4 xtrtol=3 klu
+
+* XSPICE's truncation tolerance at 1, because at 3 the run stopped on a too
+* small step at ss_cold as HOLD forced the level shifters during the first
+* dip (design notes, section 52)
+.option method=gear reltol=1e-4 xtrtol=1 klu
 
 * ----------------------------------------------------------------------------
 * Supplies and references

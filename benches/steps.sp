@@ -52,7 +52,7 @@ VIREFR  vss_r   0      1.0
 .param skew = 0.2n
 .param tdone = {t1 + th + 100*tc}
 .param tsweep = {tdone + 3*tc}
-.param tb     = {tsweep + 17.5u}
+.param tb     = {tsweep + 19.5u}
 .param tstart = {tb + 7.5u}
 .param tjump  = {tstart + 2u + th}
 .param tcount = {tjump + 3*tc}
@@ -105,27 +105,31 @@ BC4N    c4n     0      V = {vdd} - V(c4)
 BC5N    c5n     0      V = {vdd} - V(c5)
 BC6N    c6n     0      V = {vdd} - V(c6)
 VSINK   sink_en 0      pwl(0 0 2u 0 {2u+te} {vdd} {tdone+7*skew} {vdd} {tdone+7*skew+te} 0
-+                          {tsweep+7*skew} 0 {tsweep+7*skew+te} {vdd} {tb} {vdd} {tb+te} 0
++                          {tsweep+7*skew} 0 {tsweep+7*skew+te} {vdd} {tb+7*skew} {vdd}
++                          {tb+7*skew+te} 0
 +                          {tstart} 0 {tstart+te} {vdd} {tdone2+7*skew} {vdd}
 +                          {tdone2+7*skew+te} 0)
 VRUN    run     0      pwl(0 0 2u 0 {2u+te} {vdd})
 VREL    release 0      pwl(0 0 {t1} 0 {t1+te} {vdd})
 
 * second channel: RS2 switch from START, VSOFT side open at tb, VSOFT2
-* side closed 5 us later
+* side closed 5 us later. The forcing switch opens 2 us before tb, so that
+* VSOFT rests on VREFB when SINK_EN and SELECT1 fall, as in the sequence,
+* and no two sources switch at one instant.
 VRUN2   run2    0      pwl(0 0 2u 0 {2u+te} {vdd})
-VSEL1   select1 0      pwl(0 0 2u 0 {2u+te} {vdd} {tb} {vdd} {tb+te} 0)
+VSEL1   select1 0      pwl(0 0 2u 0 {2u+te} {vdd} {tb+8*skew} {vdd} {tb+8*skew+te} 0)
 VSEL2   select2 0      pwl(0 0 {tb+5u} 0 {tb+5u+te} {vdd})
 VREL2   release2 0     pwl(0 0 {tstart+2u} 0 {tstart+2u+te} {vdd})
 
 * MARK holds the code for the post-processor, -1 in DONE, -2 afterwards
 * and -3 before the count. In the VSOFT2 case it is 300 for code 100,
 * 200 + code for the count from 63, -5 before START2 and -4 in DONE2.
-* tsweep is 97.9 us, tb 115.4 us, and the run ends at 188.2 us.
+* tsweep is 97.9 us, tb 117.4 us, and the run ends at 190.2 us.
 BCODE   code    0      V = V(sink_en) > {vdd/2} ? (V(c0) + 2*V(c1) + 4*V(c2) + 8*V(c3)
 +                          + 16*V(c4) + 32*V(c5) + 64*V(c6)) / {vdd} : -1
 VPHASE  phase   0      pwl(0 -1 {t1-tc/2} -1 {t1-tc/2+te} 0 {tsweep-tc/2} 0 {tsweep-tc/2+te} 1
-+                          {tb-te} 1 {tb} 2 {tdone2+6*skew} 2 {tdone2+6*skew+te} 3)
++                          {tb+10*skew} 1 {tb+10*skew+te} 2 {tdone2+6*skew} 2
++                          {tdone2+6*skew+te} 3)
 BMARK   mark    0      V = V(phase) < -0.5 ? -3 : (V(phase) < 0.5 ? V(code) :
 +                          (V(phase) < 1.5 ? -2 : (V(phase) > 2.5 ? -4 :
 +                          (V(code) < -0.5 ? -5 : (V(code) > 99.5 ? 300 : 200 + V(code))))))
@@ -140,7 +144,8 @@ BMARK   mark    0      V = V(phase) < -0.5 ? -3 : (V(phase) < 0.5 ? V(code) :
 * of the two sweeps then takes out.
 .param tf = {10*skew}
 .model force_switch sw vt=0.5 vh=0.1 ron=1 roff=1e12
-VCLOSE  close   0      pwl(0 0 {tsweep+2u+9*skew} 0 {tsweep+2u+9*skew+te} 1 {tb} 1 {tb+te} 0)
+VCLOSE  close   0      pwl(0 0 {tsweep+2u+9*skew} 0 {tsweep+2u+9*skew+te} 1 {tsweep+17.5u+9*skew} 1
++                          {tsweep+17.5u+9*skew+te} 0)
 SFORCE  vsoft   force  close 0 force_switch
 VFORCE  force   0      pwl(0 0.85 {tsweep+3u+tf} 0.85 {tsweep+8u+tf} 0 {tsweep+9.5u+tf} 0
 +                          {tsweep+10u+tf} 0.85 {tsweep+12u+tf} 0.85 {tsweep+17u+tf} 0)
@@ -180,7 +185,10 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save v(vsoft) v(vsoft2) v(mark) v(sweep) vforce#branch
-tran 100n 188.2u
+* The step is held to 80 ns, because with the 100 ns that the print step
+* gives, seed 11 at ss_cold ran for minutes near the release of the forcing
+* switch (design notes, section 52)
+tran 100n 190.2u 0 80n
 let i_force = -vforce#branch
 wrdata steps.dat mark vsoft vsoft2 sweep i_force
 .endc

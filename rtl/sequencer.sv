@@ -48,6 +48,7 @@ module sequencer #(
     logic [2:0] prescale;
     logic [1:0] start_count;
     logic       go;
+    logic       listed;
     logic       step;
     logic       reset_n;
 
@@ -68,6 +69,10 @@ module sequencer #(
     end
 
     assign go   = enable_sync[1] && supply_sync[1];
+
+    // An unlisted state code clears every output as OFF does, so that it
+    // cannot pose as a finished ramp
+    assign listed = (state <= FINAL2);
     assign step = (prescale == ((3'd1 << divide) - 3'd1));
 
     // state and outputs, every output from a flop
@@ -88,7 +93,7 @@ module sequencer #(
             SELECT2     <= 1'b0;
             RELEASE2    <= 1'b0;
             DONE2       <= 1'b0;
-        end else if (!go) begin
+        end else if (!go || !listed) begin
             state       <= OFF;
             prescale    <= 3'd0;
             start_count <= 2'd0;
@@ -172,22 +177,7 @@ module sequencer #(
 
                 FINAL2: ;
 
-                // An unlisted code returns to OFF with every output cleared,
-                // so it cannot pose as a finished ramp.
-                default: begin
-                    state    <= OFF;
-                    prescale <= 3'd0;
-                    CODE     <= 7'd0;
-                    SINK_EN  <= 1'b0;
-                    RUN      <= 1'b0;
-                    RELEASE  <= 1'b0;
-                    DONE     <= 1'b0;
-                    RUN2     <= 1'b0;
-                    SELECT1  <= 1'b0;
-                    SELECT2  <= 1'b0;
-                    RELEASE2 <= 1'b0;
-                    DONE2    <= 1'b0;
-                end
+                default: ;
             endcase
         end
     end

@@ -103,7 +103,7 @@ Four blocks are drawn, each by one KLayout script in layout/ that places the kit
 
 | Block | Script | Matching | Size | Area |
 |---|---|---|---|---|
-| dac_core | layout/dac_core.py | 13 by 11 common-centroid array, bit 0 at the centre and every other bit in pairs of sites mirrored through it, the four reference units around bit 0, 64 dummies, a tap row under every row, RS in four rppd segments with an end dummy on each side | 195.5 um by 193.8 um | 37,884 um2 |
+| dac_core | layout/dac_core.py | 13 by 11 common-centroid array, bit 0 at the centre and every other bit in pairs of sites mirrored through it, the four reference units around bit 0, 64 dummies, a tap row under every row, RS and RS2 in four rppd segments each, interleaved A B B A A B B A between two end dummies | 195.5 um by 193.8 um | 37,884 um2 |
 | divider | layout/divider.py | the 60 string units and 3 inner dummies in a 3 by 21 array with an end dummy on each row, folded so that the VREF, VPG and VPGL sections share a centroid with the unit between VPGL and VPG at the centre, the filter capacitor beside it | 105.4 um by 72.6 um | 7,648 um2 |
 | vref_buffer | layout/vref_buffer.py | input pair in two halves each, cross-coupled in a quad inside a ring of dummies in its own tail well, NMOS sinks and PMOS mirror interdigitated with end dummies, Cc, the Miller resistor and the output stage beside them | 84.7 um by 116.9 um | 9,905 um2 |
 | pgood_comp | layout/pgood_comp.py | input pair in two halves each, cross-coupled in a quad inside a ring of dummies in its own tail well, NMOS load interdigitated with end dummies, the ten ICMP mirror units in one row with a dummy at each end | 142.4 um by 48.7 um | 6,932 um2 |

@@ -176,11 +176,11 @@ The output noise density of VSOFT in the DONE state and at CODE = 50 is shown be
 
 ## 5. Layout
 
-Four blocks are drawn from the kit's PCells, each by one KLayout script in layout/, and every bench that holds one of them simulates its extraction (capacitance only). The others (bias, dac_switch, level_shifter and supply_good) are schematics. Each drawn block passed the kit's DRC with zero errors and LVS against its cell in the CI run of commit 668928a, which also gives the areas below.
+Four blocks are drawn from the kit's PCells, each by one KLayout script in layout/, and every bench that holds one of them simulates its extraction (capacitance only). The others (bias, dac_switch, dac_select, level_shifter and supply_good) are schematics. The second channel's RS2 is drawn in the core beside RS, and its comparator is a second instance of the drawn pgood_comp. Each drawn block passed the kit's DRC with zero errors and LVS against its cell in the CI run of commit 668928a, which also gives the areas below.
 
 | Block | Matching | Size | Area |
 |---|---|---|---|
-| dac_core | 13 by 11 common-centroid array of 10u/10u units, bit 0 at the centre, the other bits in mirrored pairs, 64 dummies, RS in four segments with end dummies | 195.5 um by 193.8 um | 37,884 um2 |
+| dac_core | 13 by 11 common-centroid array of 10u/10u units, bit 0 at the centre, the other bits in mirrored pairs, 64 dummies, RS and RS2 in four segments each, interleaved A B B A A B B A between two end dummies | 195.5 um by 193.8 um | 37,884 um2 |
 | divider | 60 rppd units and 3 inner dummies in a 3 by 21 array with end dummies, folded so that the VREF, VPG and VPGL sections share a centroid, filter capacitor beside it | 105.4 um by 72.6 um | 7,648 um2 |
 | vref_buffer | input pair as a common-centroid quad with a ring of dummies, NMOS sinks and PMOS mirror interdigitated, Cc, Miller resistor and output stage beside them | 84.7 um by 116.9 um | 9,905 um2 |
 | pgood_comp | input pair as a common-centroid quad with a ring of dummies, NMOS load interdigitated, the ten ICMP mirror units in one row | 142.4 um by 48.7 um | 6,932 um2 |
@@ -219,9 +219,11 @@ The following was not verified, or was verified only in part. Rows that are stil
 - supply_good releases HOLD at 2.402 to 2.897 V over the crossings, inside the architecture's 2.4 to 2.9 V by 2.5 and 2.8 mV (block bench outside CI, design notes, section 41). Two stacked MOS thresholds spread 0.49 V over the kit's corners, so the cell is centred in the window, and 20 mismatch seeds at each end crossing spread it by 1.3 and 1.5 mV (standard deviation). A part at the worst crossing and two standard deviations of mismatch may release a few millivolts outside the window. CI holds supply_good with 20 seeds at the three corners only, against the project's own rows of at most 2.95 V for the release and at least 2.1 V for the hold. The near-threshold dip of design review finding DR-14 was not run again on the present sizes.
 - Every whole-IP bench of CI runs with DIV = 0. The ramps of 500 us to 2 ms were run on transistors once, at tt with SEQ low, by `make div-sweep` (section 3.4), and at every DIV in the sequencer's testbench and the model. The second ramp was not run at DIV > 0 on transistors.
 - The sequencer is simulated as its RTL, in Icarus and through ngspice's d_cosim in the whole-IP benches. The stock flow places and routes it and reports its slack, but its netlist after the flow is not simulated, its layout is not merged with the analog cells, and the flow's own LVS fails as installed and was not run.
-- Four blocks are drawn (dac_core, divider, vref_buffer and pgood_comp). bias, dac_switch, level_shifter and supply_good are simulated as their schematics, with estimated wire loads on the nets between blocks.
+- Four blocks are drawn (dac_core, divider, vref_buffer and pgood_comp). bias, dac_switch, dac_select, level_shifter and supply_good are simulated as their schematics, with estimated wire loads on the nets between blocks. dac_select's two 12 pF filters and its gate capacitors are not drawn.
 - The drawn blocks are extracted with capacitance only, by signoff's extractor alone. Wire resistance inside them is not simulated, and the 2.0 pF that the extraction gives the core's VBN to VSS has not been confirmed by a second extractor. The extractor gives each rppd body a net of its own, tied to nothing but about 2.8 fF to VSS and small couplings, so that capacitance does not load the resistors' ends as it would in silicon (design notes, section 47).
 - Rows without seeds (settling, overshoot, glitch, psrr, stability, startup and dip) were judged without mismatch. The glitch at ff_hot was also run over four mismatch seeds outside CI (5.5 to 6.2 mV, design review, finding DR-15).
-- In the CI run of 668928a the operating point converged only through ngspice's transient fallback in 18 of the steps bench's 20 seeds at tt and in all 20 at ss_cold (against 2 and 11 in the CI run of 430527e, with the schematic divider and buffer), and in 1 and 14 seeds of the pgood bench at tt and ss_cold. The steps bench reads nothing before every block is enabled, and the pgood trip is read about 100 us after RUN rises. In the pgood bench the fallback was traced to the comparator's pair dummies on TAIL, which floats while RUN is low (design notes, section 46); in the steps bench the node that fails was not found.
+- The steps bench's operating point converges only through ngspice's transient fallback in most seeds at tt and ss_cold (18 of 20 and 20 of 20 in the CI run of 668928a), and the pgood bench starts every run from ngspice's transient operating point (design notes, section 51). The steps bench reads nothing before every block is enabled, and the pgood trip is read about 100 us after RUN rises. In the pgood bench the failing stepping was traced to the comparator's pair dummies on TAIL, which floats while RUN is low (design notes, section 46); in the steps bench the node that fails was not found.
+- The second channel is judged with SEQ high by the ramp bench at the three corners without mismatch, and by the steps bench's VSOFT2 case with 20 seeds. The startup and dip benches run with SEQ low, so no supply dip or power-up was run with SEQ high. The sequencer's testbench covers EN, SGOOD_D and RST_N in every state of the second ramp. On the analog side a loss of supply with SEQ high takes the same path as with SEQ low, HOLD forcing every level shifter to 0, but that was not simulated. The channel model, the noise bench and the psrr bench hold the first channel only.
+- The select edge of dac_select was run at seven crossings only in its block bench (benches/blocks/dac_select.sp), with at most 0.62 mV of VSOFT deviation (ff_cold_wcs), against 0.17 to 0.37 mV at the three corners (design notes, section 48).
 - The pgood bench holds the divider, bias and comparator without the DAC core, and the steps bench leaves the comparator out, so PGOOD's trip under mismatch is judged without the rest of the channel.
 - The model's unit spread comes from the kit's mismatch data in a run without seeds and from the seeded run's seven bit errors, not from the 131 units one by one, because the extracted core's units cannot be probed singly.
