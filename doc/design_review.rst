@@ -243,8 +243,10 @@ still to come.
      - medium
      - The sequenced run replaces the ramp bench and keeps its figures, the
        startup and dip benches keep SEQ low, and CI time was taken out of
-       the steps, ramp and dip benches (design notes, section 51).
-     - CI's own time on 8 cores, given in the closing note of the work.
+       the steps, ramp and dip benches (design notes, section 51). This was
+       not enough: CI took 3122 s on 8 cores in the CI run of commit
+       4cd07d3 (design notes, section 52).
+     - CI's own time on 8 cores, given in the README. Not met.
    * - DR-27
      - A control switching a copy on the IREF line while VSOFT regulates,
        such as RUN2 at START2, kicks IREF and the buffer.

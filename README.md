@@ -48,58 +48,77 @@ The cells are listed below, one file each in cells/.
 
 ## 2. Results
 
-Every figure below was made by the CI run of commit 668928a: `.ci/run`, which calls `make test`, on a clean clone with an empty HOME, on 8 cores, in 1746 s (12,686 s of user CPU time). `signoff run signoff/divra.toml` judges the channel at the three corners of the specification: tt (3.3 V, 27 C), ss_cold (3.0 V, -40 C, wcs passives) and ff_hot (3.6 V, 125 C, bcs passives). Rows marked with 20 seeds are the worst over 20 fixed-seed mismatch runs at each corner, and the others are the worst over the three corners. The worst value and the corner where it fell are given; the datasheet, doc/datasheet.md, gives each row at every corner. The Simulated column names the drawn blocks that each bench holds, each simulated as its extracted layout (capacitance only), with every other block as its schematic. The model rows come from the channel model fitted to a run of the same circuit at each corner, and the logic and flow rows are judged once.
+Every figure below was made by the CI run of commit 4cd07d3: `.ci/run`, which calls `make test`, on a clean clone with an empty HOME, on 8 cores, in 3122 s (19,783 s of user CPU time). `signoff run signoff/divra.toml` judges the channel at the three corners of the specification: tt (3.3 V, 27 C), ss_cold (3.0 V, -40 C, wcs passives) and ff_hot (3.6 V, 125 C, bcs passives). Rows marked with 20 seeds are the worst over 20 fixed-seed mismatch runs at each corner, and the others are the worst over the three corners. The worst value and the corner where it fell are given; the datasheet, doc/datasheet.md, gives each row at every corner. The Simulated column names the drawn blocks that each bench holds, each simulated as its extracted layout (capacitance only), with every other block as its schematic. The model rows come from the channel model fitted to a run of the same circuit at each corner, and the logic and flow rows are judged once.
 
-All five configurations ended in SIGNOFF PASS, and each caught its planted faults. signoff/divra.toml caught three: the prescaler restarting at one (logic bench), the corner dummies of the drawn core dealt to bits 5 and 6, and a cascode of dac_switch sized at a tenth of its width (both model bench). signoff/dac_core.toml caught a unit's drain moved to the next bit line (LVS) and bit 3's steering gates swapped (its row). The divider's configuration caught VPG taken one unit high, the buffer's the mirror's diode drain wired to the cascode reference, and the comparator's a half of the input pair placed in the other device's site, all three by LVS. Each drawn block passed the kit's DRC with zero errors and LVS, and its own row is one of the last four below. VSOFT of the typical ramp is shown below, plotted by measure/plot.py from the ramp bench at tt of `make ramp`, run on a fresh clone of commit 87d6d44 with an empty HOME.
+All five configurations ended in SIGNOFF PASS, and each caught its planted faults. signoff/divra.toml caught three: the prescaler restarting at one (logic bench), the corner dummies of the drawn core dealt to bits 5 and 6, and a cascode of dac_switch drawn at a tenth of its width (both model bench). signoff/dac_core.toml caught a unit's drain moved to the next bit line (LVS) and bit 3's steering gates swapped (its row). The divider's configuration caught VPG taken one unit high, the buffer's the mirror's diode drain wired to the cascode reference, and the comparator's a half of the input pair placed in the other device's site, all three by LVS. Each drawn block passed the kit's DRC with zero errors and LVS, and its own row is one of the last four below. The rows of the second channel are the project's own, with the budgets of Divra Architecture, section 10, and the first channel's limits. VSOFT and VSOFT2 of the typical sequenced run are shown below, plotted by measure/plot.py from the ramp bench at tt of `make ramp`, run on a fresh clone of commit 4cd07d3 with an empty HOME (exit 0, 657 s).
 
-![VSOFT against time, ramp bench at tt](doc/ramp_tt.png)
+![VSOFT and VSOFT2 against time, ramp bench at tt](doc/ramp_tt.png)
 
 | Row | Bench | Limit | Worst | At | Simulated | Status |
 |---|---|---|---|---|---|---|
 | Final VSOFT, 20 seeds | steps | 790 to 810 mV | 796 mV | ff_hot | extracted core, divider, buffer | met |
-| Smallest step above 0.4 V, 20 seeds | steps | at least 4 mV | 6.965 mV | ff_hot | extracted core, divider, buffer | met |
-| Largest step above 0.4 V, 20 seeds | steps | at most 12 mV | 9.645 mV | ss_cold | extracted core, divider, buffer | met |
-| VSOFT at the first code, 20 seeds | steps | at most 300 mV | 146.7 mV | ff_hot | extracted core, divider, buffer | met |
-| Rising PGOOD trip, 20 seeds | pgood | 628 to 652 mV | 644.1 mV | tt | extracted divider, comparator | met |
-| Step error 1 us after each edge, RELEASE to DONE | ramp | at most 1 mV | 0.1456 mV | ff_hot | extracted core, divider, buffer, comparator | met |
-| Overshoot at the end of the ramp | ramp | at most 2 mV | 0.35 mV | ff_hot | extracted core, divider, buffer, comparator | met |
-| Rejection of 400 kHz VDDA ripple | psrr | at least 20 dB | 59.69 dB | ff_hot | extracted core, divider, buffer, comparator | met |
-| Quiescent current after the ramp | ramp | at most 80 uA | 42.12 uA | tt | extracted core, divider, buffer, comparator | met |
+| Smallest step above 0.4 V, 20 seeds | steps | at least 4 mV | 6.36 mV | ff_hot | extracted core, divider, buffer | met |
+| Largest step above 0.4 V, 20 seeds | steps | at most 12 mV | 9.788 mV | ss_cold | extracted core, divider, buffer | met |
+| VSOFT at the first code, 20 seeds | steps | at most 300 mV | 152.1 mV | ff_hot | extracted core, divider, buffer | met |
+| Rising PGOOD trip, 20 seeds | pgood | 628 to 652 mV | 645.1 mV | tt | extracted divider, comparator | met |
+| Step error 1 us after each edge, RELEASE to DONE | ramp | at most 1 mV | 0.3043 mV | tt | extracted core, divider, buffer, comparator | met |
+| Overshoot at the end of the ramp | ramp | at most 2 mV | 0.7471 mV | ff_hot | extracted core, divider, buffer, comparator | met |
+| Rejection of 400 kHz VDDA ripple | psrr | at least 20 dB | 57.86 dB | ss_cold | extracted core, divider, buffer, comparator | met |
+| Quiescent current after the ramp | ramp | at most 80 uA | 45.33 uA | tt | extracted core, divider, buffer, comparator | met |
 | Whole ramp, 100 steps of one clock | ramp | 247.5 to 252.5 us | 250.1 us | tt | extracted core, divider, buffer, comparator | met |
 | VSOFT at the end of the whole ramp | ramp | 790 to 810 mV | 799.7 mV | ff_hot | extracted core, divider, buffer, comparator | met |
-| Buffer phase margin, CODE 0 and 100 | stability | at least 50 deg | 69.95 deg | ff_hot | extracted core, divider, buffer | met |
-| VSOFT at the first code after power-up | startup | at most 300 mV | 146.4 mV | ff_hot | extracted core, divider, buffer, comparator | met |
+| Buffer phase margin, CODE 0 and 100 | stability | at least 50 deg | 69.8 deg | ff_hot | extracted core, divider, buffer | met |
+| VSOFT at the first code after power-up | startup | at most 300 mV | 154.8 mV | ff_hot | extracted core, divider, buffer, comparator | met |
 | VSOFT after the ramp, after power-up | startup | 790 to 810 mV | 799.7 mV | ff_hot | extracted core, divider, buffer, comparator | met |
-| Model against transistors, every code above 0.4 V | model | at most 2 mV | 0.0592 mV | tt | model of extracted core, divider, buffer | met |
+| Model against transistors, every code above 0.4 V | model | at most 2 mV | 0.0662 mV | ff_hot | model of extracted core, divider, buffer | met |
 | Sequencer testbench failures | logic | 0 | 0 | once | RTL in Icarus | met |
 | Unknown outputs after reset | logic | 0 | 0 | once | RTL in Icarus | met |
 | DRC, antenna and unrouted nets of the sequencer | flow | 0 | 0 | once | stock OpenROAD flow | met |
-| Worst slack, slow corner, 5% derate | flow | at least 0 ns | 0.2773 ns | once | stock OpenROAD flow | met |
-| Worst slack, fast corner, 5% derate | flow | at least 0 ns | 0.1162 ns | once | stock OpenROAD flow | met |
+| Worst slack, slow corner, 5% derate | flow | at least 0 ns | 0.2905 ns | once | stock OpenROAD flow | met |
+| Worst slack, fast corner, 5% derate | flow | at least 0 ns | 0.1227 ns | once | stock OpenROAD flow | met |
 | Monotonic model ramps, 3 seeded runs of 1000, stretch | model | at least 99 % | 100 % | tt | model of extracted core, divider, buffer | met |
-| Integrated VSOFT noise, 1 Hz to 1 MHz, stretch | noise | at most 100 uV | 159.1 uV | ff_hot | extracted core, divider, buffer, comparator | missed |
+| Integrated VSOFT noise, 1 Hz to 1 MHz, stretch | noise | at most 100 uV | 158.8 uV | ff_hot | extracted core, divider, buffer, comparator | missed |
 | VBN helper phase margin (own row) | stability | at least 50 deg | 66.82 deg | ss_cold | extracted core, divider, buffer | met |
-| DAC compliance, 20 seeds (own row) | steps | at most 400 mV | 263.2 mV | ff_hot | extracted core, divider, buffer | met |
-| Buffer unity-gain frequency (own row) | stability | at least 5 MHz | 8.077 MHz | ff_hot | extracted core, divider, buffer | met |
-| Glitch within 1 us of each edge, START to DONE (own row) | ramp | at most 8 mV | 5.76 mV | ff_hot | extracted core, divider, buffer, comparator | met |
-| Undershoot after the last step (own row) | ramp | at most 2 mV | 0.5182 mV | ff_hot | extracted core, divider, buffer, comparator | met |
+| DAC compliance, 20 seeds (own row) | steps | at most 400 mV | 273.8 mV | ff_hot | extracted core, divider, buffer | met |
+| Buffer unity-gain frequency (own row) | stability | at least 5 MHz | 8.087 MHz | ff_hot | extracted core, divider, buffer | met |
+| Glitch within 1 us of each edge, START to DONE (own row) | ramp | at most 8 mV | 5.106 mV | ff_hot | extracted core, divider, buffer, comparator | met |
+| Undershoot after the last step (own row) | ramp | at most 2 mV | 0.4968 mV | ff_hot | extracted core, divider, buffer, comparator | met |
 | Rising edges of PGOOD in one ramp (own row) | ramp | exactly 1 | 1 | every corner | extracted core, divider, buffer, comparator | met |
-| VSOFT at PGOOD's rise in the ramp (own row) | ramp | 628 to 652 mV | 647.6 mV | tt | extracted core, divider, buffer, comparator | met |
-| Rise of VSOFT within a clock of a VDDA or VDDD dip (own row) | dip | at most 12 mV | 0.0011 mV | ff_hot | extracted core, divider, buffer, comparator | met |
+| VSOFT at PGOOD's rise in the ramp (own row) | ramp | 628 to 652 mV | 647.5 mV | tt | extracted core, divider, buffer, comparator | met |
+| Rise of VSOFT within a clock of a VDDA or VDDD dip (own row) | dip | at most 12 mV | 0.0054 mV | ff_hot | extracted core, divider, buffer, comparator | met |
 | Clocks of the ramp after a dip, RELEASE to DONE (own row) | dip | exactly 101 | 101 | every corner | extracted core, divider, buffer, comparator | met |
 | VSOFT after the ramp that follows a dip (own row) | dip | 790 to 810 mV | 799.7 mV | ff_hot | extracted core, divider, buffer, comparator | met |
 | VDDA at which HOLD falls, 20 seeds (own row) | supply_good | at most 2.95 V | 2.735 V | ss_cold | schematic | met |
 | VDDA at which HOLD rises, 20 seeds (own row) | supply_good | at least 2.1 V | 2.466 V | ff_hot | schematic | met |
+| Second ramp, RELEASE2 to its end (own row) | ramp | 247.5 to 252.5 us | 250.1 us | ss_cold | extracted core, divider, buffer, comparator | met |
+| VSOFT2 at the end of the sequenced run (own row) | ramp | 790 to 810 mV | 799.7 mV | ff_hot | extracted core, divider, buffer, comparator | met |
+| VSOFT disturbance from the first DONE to the end (own row) | ramp | at most 1 mV | 0.7471 mV | ff_hot | extracted core, divider, buffer, comparator | met |
+| VSOFT2 before START2 (own row) | ramp | at most 10 mV | 6.657 mV | ff_hot | extracted core, divider, buffer, comparator | met |
+| VSOFT2 step error 1 us after each edge (own row) | ramp | at most 1 mV | 0.2421 mV | ff_hot | extracted core, divider, buffer, comparator | met |
+| VSOFT2 glitch, START2 to DONE2 (own row) | ramp | at most 8 mV | 5.81 mV | ff_hot | extracted core, divider, buffer, comparator | met |
+| VSOFT2 overshoot (own row) | ramp | at most 2 mV | 0.3288 mV | ff_hot | extracted core, divider, buffer, comparator | met |
+| VSOFT2 undershoot (own row) | ramp | at most 2 mV | 0.5129 mV | ff_hot | extracted core, divider, buffer, comparator | met |
+| Rising edges of PGOOD2 (own row) | ramp | exactly 1 | 1 | every corner | extracted core, divider, buffer, comparator | met |
+| VSOFT2 at PGOOD2's rise (own row) | ramp | 628 to 652 mV | 647.2 mV | tt | extracted core, divider, buffer, comparator | met |
+| Smallest step of the whole-IP ramp (own row) | ramp | at least 4 mV | 7.306 mV | ff_hot | extracted core, divider, buffer, comparator | met |
+| Largest step of the whole-IP ramp (own row) | ramp | at most 12 mV | 8.692 mV | ss_cold | extracted core, divider, buffer, comparator | met |
+| Smallest VSOFT2 step above 0.4 V, 20 seeds (own row) | steps | at least 4 mV | 6.376 mV | ff_hot | extracted core, divider, buffer | met |
+| Largest VSOFT2 step above 0.4 V, 20 seeds (own row) | steps | at most 12 mV | 9.828 mV | ss_cold | extracted core, divider, buffer | met |
+| VSOFT2 at its first code, 20 seeds (own row) | steps | at most 300 mV | 151.4 mV | ff_hot | extracted core, divider, buffer | met |
+| VSOFT2 in DONE2, 20 seeds (own row) | steps | 790 to 810 mV | 796 mV | ff_hot | extracted core, divider, buffer | met |
+| Quiescent current after both ramps, SEQ high (own row) | ramp | at most 80 uA | 45.92 uA | ff_hot | extracted core, divider, buffer, comparator | met |
+| Quiescent current after the ramp, SEQ low (own row) | startup | at most 80 uA | 42.7 uA | ff_hot | extracted core, divider, buffer, comparator | met |
+| Buffer phase margin with RS2 loaded (own row) | stability | at least 50 deg | 76.26 deg | ff_hot | extracted core, divider, buffer | met |
 | Largest step, drawn core's own configuration | steps | at most 12 mV | 8.636 mV | ss_cold | extracted core | met |
-| Rising PGOOD trip, 20 seeds, divider's own configuration | pgood | 628 to 652 mV | 643.1 mV | ff_hot | extracted divider | met |
-| Buffer phase margin, buffer's own configuration | stability | at least 50 deg | 69.96 deg | ff_hot | extracted buffer | met |
-| Rising PGOOD trip, 20 seeds, comparator's own configuration | pgood | 628 to 652 mV | 644.1 mV | tt | extracted comparator | met |
+| Rising PGOOD trip, 20 seeds, divider's own configuration | pgood | 628 to 652 mV | 642.5 mV | tt | extracted divider | met |
+| Buffer phase margin, buffer's own configuration | stability | at least 50 deg | 69.81 deg | ff_hot | extracted buffer | met |
+| Rising PGOOD trip, 20 seeds, comparator's own configuration | pgood | 628 to 652 mV | 645.4 mV | ff_hot | extracted comparator | met |
 
-The two stretch rows gate nothing. The noise row is missed at CODE = 50, where the four reference units and the bias path that feeds them set the noise; three attempts on the bias cell reached 111.4 uV at best (design notes, section 39). It stands, with that reason, in signoff/pending, which CI prints together with the find in documents that this project does not edit. The longest runs of that CI were the dip bench (833 s, three decks side by side), the startup bench (747 s, two decks) and the ramp bench (492 s). The run used 12,686 s of user CPU time, so on 2 cores CI is expected to take about 110 minutes, under its own limit of 120 minutes with little to spare (design notes, section 47). After that run, commit 87d6d44 raised the minutes of the steps benches and of the buffer's stability bench to at least twice their longest runs in it, and changed nothing else that CI runs; that commit was not run through CI again.
+The two stretch rows gate nothing. The noise row is missed at CODE = 50, where the four reference units and the bias path that feeds them set the noise; three attempts on the bias cell reached 111.4 uV at best (design notes, section 39). It stands, with that reason, in signoff/pending, which CI prints together with the find in documents that this project does not edit. The longest runs of that CI were the VDDA dip deck (1919 s at ss_cold, two dips and their restarted ramps), the startup bench (1272 s) and the sequenced ramp bench (1256 s). The run took 3122 s on 8 cores, over the 30 minutes that CI is allowed, and used 19,783 s of user CPU time, so on 2 cores it would take about 165 minutes, over CI's own limit of 120 minutes. CI's time is therefore an open item, with its analysis in design notes, section 52. After that run, the minutes of eight benches were raised to at least twice their longest runs in it, and nothing else that CI runs was changed; that commit was not run through CI again.
 
 ## 3. Layout
 
-Four blocks are drawn, each by one KLayout script in layout/ that places the kit's PCells and joins them with straight Metal1 to Metal3 wires, and `make layout` writes their GDS files into build/layout/. Each block has its own configuration in signoff/, which holds it to the kit's DRC deck and to LVS against its cell in cells/ and judges its locked row on its extraction (capacitance only), and every bench of signoff/divra.toml that holds a drawn block simulates that extraction too. The matching of each block and its size are listed below, with the area that LVS reported in the CI run of commit e0f931e.
+Four blocks are drawn, each by one KLayout script in layout/ that places the kit's PCells and joins them with straight Metal1 to Metal3 wires, and `make layout` writes their GDS files into build/layout/. Each block has its own configuration in signoff/, which holds it to the kit's DRC deck and to LVS against its cell in cells/ and judges its locked row on its extraction (capacitance only), and every bench of signoff/divra.toml that holds a drawn block simulates that extraction too. The matching of each block and its size are listed below, with the area that LVS reported in the CI run of commit 4cd07d3.
 
 | Block | Script | Matching | Size | Area |
 |---|---|---|---|---|
@@ -122,7 +141,7 @@ The pictures below are made from the GDS files by `make layout-png` (layout/pict
 
 Divra needs ngspice 45 with d_cosim and Icarus Verilog's libvvp, Icarus Verilog, KLayout, Magic and Netgen, Yosys and OpenROAD with the OpenROAD flow scripts at $FLOW_HOME, Python 3 (the Makefile makes build/venv with the packages in requirements.txt), the IHP SG13G2 kit under $PDK_ROOT, and the `signoff` command, which judges every figure against the locked limits. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list in signoff/pending.
 
-The main job runs the typical ramp of the whole IP and writes a plot of VSOFT against time to build/ramp_tt.png:
+The main job runs the typical sequenced run of the whole IP and writes a plot of VSOFT and VSOFT2 against time to build/ramp_tt.png:
 
 ```
 make ramp

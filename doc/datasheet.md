@@ -65,48 +65,67 @@ Every row is judged by `signoff run signoff/divra.toml` at the three corners bel
 
 ### 3.2 Characteristics
 
-The table holds every row of the locked specification, the project's own rows of signoff/divra.toml and the locked row of each drawn block's own configuration, with the worst figure of each row at each corner. Every figure comes from the CI run of commit 668928a (`.ci/run`, which runs `make test`, on a clean clone with an empty HOME, on 8 cores, in 1746 s), read from the spec/values.csv of each configuration under build/signoff. Rows marked with 20 seeds are the worst of 20 fixed-seed mismatch runs at each corner. The Simulated column names the drawn blocks that each bench holds, each simulated as its extracted layout (capacitance only), with every other block as its schematic. The model rows come from the channel model fitted to a run of the same circuit at each corner. The logic and flow rows are judged once ("not judged" at the other corners), as are the iq and ramp_typical rows, which the specification sets at tt, and the monotonic row, which judges three seeded model runs at tt.
+The table holds every row of the locked specification, the project's own rows of signoff/divra.toml and the locked row of each drawn block's own configuration, with the worst figure of each row at each corner. Every figure comes from the CI run of commit 4cd07d3 (`.ci/run`, which runs `make test`, on a clean clone with an empty HOME, on 8 cores, in 3122 s), read from the spec/values.csv of each configuration under build/signoff. Rows marked with 20 seeds are the worst of 20 fixed-seed mismatch runs at each corner. The Simulated column names the drawn blocks that each bench holds, each simulated as its extracted layout (capacitance only), with every other block as its schematic. The model rows come from the channel model fitted to a run of the same circuit at each corner. The logic and flow rows are judged once ("not judged" at the other corners), as are the iq and ramp_typical rows, which the specification sets at tt, and the monotonic row, which judges three seeded model runs at tt.
 
 | Parameter (row) | Limit | tt | ss_cold | ff_hot | Simulated | Run |
 |---|---|---|---|---|---|---|
-| Final VSOFT, 20 seeds (final_vsoft) | 790 to 810 mV | 796.2 mV | 796.4 mV | 796 mV | extracted core, divider, buffer | CI 668928a |
-| Smallest step above 0.4 V, 20 seeds (step_min) | at least 4 mV | 7.361 mV | 7.813 mV | 6.965 mV | extracted core, divider, buffer | CI 668928a |
-| Largest step above 0.4 V, 20 seeds (step_max) | at most 12 mV | 8.907 mV | 9.645 mV | 8.169 mV | extracted core, divider, buffer | CI 668928a |
-| VSOFT at the first code, 20 seeds (first_code) | at most 300 mV | 116.8 mV | 96.56 mV | 146.7 mV | extracted core, divider, buffer | CI 668928a |
-| Rising PGOOD trip, 20 seeds (pgood_rise) | 628 to 652 mV | 644.1 mV | 644.1 mV | 644.1 mV | extracted divider, comparator | CI 668928a |
-| Step error 1 us after each clock edge (settling) | at most 1 mV | 0.0215 mV | 0.0782 mV | 0.1456 mV | extracted core, divider, buffer, comparator | CI 668928a |
-| Overshoot at the end of the ramp (overshoot) | at most 2 mV | 0.2256 mV | 0.1614 mV | 0.35 mV | extracted core, divider, buffer, comparator | CI 668928a |
-| Rejection of 400 kHz VDDA ripple after the ramp (psrr) | at least 20 dB | 62.08 dB | 62.85 dB | 59.69 dB | extracted core, divider, buffer, comparator | CI 668928a |
-| Quiescent current after the ramp (iq) | at most 80 uA | 42.12 uA | not judged | not judged | extracted core, divider, buffer, comparator | CI 668928a |
-| Whole ramp, 100 steps of one clock (ramp_typical) | 247.5 to 252.5 us | 250.1 us | not judged | not judged | extracted core, divider, buffer, comparator | CI 668928a |
-| VSOFT at the end of the whole ramp (ramp_landing) | 790 to 810 mV | 799.7 mV | 799.8 mV | 799.7 mV | extracted core, divider, buffer, comparator | CI 668928a |
-| Buffer phase margin, CODE = 0 and 100 (phase_margin) | at least 50 deg | 71.74 deg | 72.88 deg | 69.95 deg | extracted core, divider, buffer | CI 668928a |
-| VSOFT at the first code after power-up (startup_sink) | at most 300 mV | 114.6 mV | 93.54 mV | 146.4 mV | extracted core, divider, buffer, comparator | CI 668928a |
-| VSOFT after the ramp, after power-up (startup_final) | 790 to 810 mV | 799.7 mV | 799.8 mV | 799.7 mV | extracted core, divider, buffer, comparator | CI 668928a |
-| Model against transistors, every code above 0.4 V (model_agreement) | at most 2 mV | 0.0592 mV | 0.0485 mV | 0.046 mV | model of extracted core, divider, buffer | CI 668928a |
-| Sequencer testbench failures (logic_failures) | 0 | 0 | not judged | not judged | RTL in Icarus | CI 668928a |
-| Unknown outputs after reset (logic_unknown) | 0 | 0 | not judged | not judged | RTL in Icarus | CI 668928a |
-| DRC, antenna and unrouted nets of the sequencer (flow_violations) | 0 | 0 | not judged | not judged | stock OpenROAD flow | CI 668928a |
-| Worst slack, slow corner, 5% derate (flow_slack_slow) | at least 0 ns | 0.2773 ns | not judged | not judged | stock OpenROAD flow | CI 668928a |
-| Worst slack, fast corner, 5% derate (flow_slack_fast) | at least 0 ns | 0.1162 ns | not judged | not judged | stock OpenROAD flow | CI 668928a |
-| Monotonic ramps of the model, 3 seeded runs of 1000 ramps, stretch (monotonic_yield) | at least 99 % | 100 % | not judged | not judged | model of extracted core, divider, buffer | CI 668928a |
-| Integrated VSOFT noise, 1 Hz to 1 MHz, stretch (noise) | at most 100 uV | 157 uV | 152.7 uV | 159.1 uV | extracted core, divider, buffer, comparator | CI 668928a |
-| VBN helper phase margin (helper_phase_margin) | at least 50 deg | 71.21 deg | 66.82 deg | 68.36 deg | extracted core, divider, buffer | CI 668928a |
-| DAC compliance, 20 seeds (dac_compliance) | at most 400 mV | 223.2 mV | 203.3 mV | 263.2 mV | extracted core, divider, buffer | CI 668928a |
-| Buffer unity-gain frequency (buffer_bandwidth) | at least 5 MHz | 9.849 MHz | 11.3 MHz | 8.077 MHz | extracted core, divider, buffer | CI 668928a |
-| Glitch within 1 us of each edge, START to DONE (glitch) | at most 8 mV | 2.614 mV | 2.408 mV | 5.76 mV | extracted core, divider, buffer, comparator | CI 668928a |
-| Undershoot after the last step (undershoot) | at most 2 mV | 0.4508 mV | 0.3929 mV | 0.5182 mV | extracted core, divider, buffer, comparator | CI 668928a |
-| Rising edges of PGOOD in one ramp (pgood_rises) | exactly 1 | 1 | 1 | 1 | extracted core, divider, buffer, comparator | CI 668928a |
-| VSOFT at PGOOD's rise in the ramp (pgood_in_ramp) | 628 to 652 mV | 647.6 mV | 644.7 mV | 643.3 mV | extracted core, divider, buffer, comparator | CI 668928a |
-| Rise of VSOFT within a clock of a VDDA or VDDD dip (dip_rise) | at most 12 mV | 0.0007 mV | 0.0006 mV | 0.0011 mV | extracted core, divider, buffer, comparator | CI 668928a |
-| Clocks from RELEASE to DONE after a dip (dip_restart) | exactly 101 | 101 | 101 | 101 | extracted core, divider, buffer, comparator | CI 668928a |
-| VSOFT after the ramp that follows a dip (dip_final) | 790 to 810 mV | 799.7 mV | 799.8 mV | 799.7 mV | extracted core, divider, buffer, comparator | CI 668928a |
-| VDDA at which HOLD falls, 20 seeds (supply_release) | at most 2.95 V | 2.672 V | 2.735 V | 2.624 V | schematic | CI 668928a |
-| VDDA at which HOLD rises, 20 seeds (supply_hold) | at least 2.1 V | 2.543 V | 2.622 V | 2.466 V | schematic | CI 668928a |
-| Largest step, drawn core's own configuration (core_step_max) | at most 12 mV | 8.017 mV | 8.636 mV | 7.449 mV | extracted core | CI 668928a |
-| Rising PGOOD trip, 20 seeds, divider's own configuration (divider_pgood_rise) | 628 to 652 mV | 643.1 mV | 643 mV | 643.1 mV | extracted divider | CI 668928a |
-| Buffer phase margin, buffer's own configuration (buffer_phase_margin) | at least 50 deg | 71.75 deg | 72.89 deg | 69.96 deg | extracted buffer | CI 668928a |
-| Rising PGOOD trip, 20 seeds, comparator's own configuration (comparator_pgood_rise) | 628 to 652 mV | 644.1 mV | 644 mV | 644 mV | extracted comparator | CI 668928a |
+| Final VSOFT, 20 seeds (final_vsoft) | 790 to 810 mV | 796.2 mV | 796.4 mV | 796 mV | extracted core, divider, buffer | CI 4cd07d3 |
+| Smallest step above 0.4 V, 20 seeds (step_min) | at least 4 mV | 6.619 mV | 6.953 mV | 6.36 mV | extracted core, divider, buffer | CI 4cd07d3 |
+| Largest step above 0.4 V, 20 seeds (step_max) | at most 12 mV | 8.993 mV | 9.788 mV | 8.22 mV | extracted core, divider, buffer | CI 4cd07d3 |
+| VSOFT at the first code, 20 seeds (first_code) | at most 300 mV | 121.4 mV | 100.6 mV | 152.1 mV | extracted core, divider, buffer | CI 4cd07d3 |
+| Rising PGOOD trip, 20 seeds (pgood_rise) | 628 to 652 mV | 645.1 mV | 644.9 mV | 645.1 mV | extracted divider, comparator | CI 4cd07d3 |
+| Step error 1 us after each clock edge (settling) | at most 1 mV | 0.3043 mV | 0.2543 mV | 0.1835 mV | extracted core, divider, buffer, comparator | CI 4cd07d3 |
+| Overshoot at the end of the ramp (overshoot) | at most 2 mV | 0.4379 mV | 0.272 mV | 0.7471 mV | extracted core, divider, buffer, comparator | CI 4cd07d3 |
+| Rejection of 400 kHz VDDA ripple after the ramp (psrr) | at least 20 dB | 58.47 dB | 57.86 dB | 58.14 dB | extracted core, divider, buffer, comparator | CI 4cd07d3 |
+| Quiescent current after the ramp (iq) | at most 80 uA | 45.33 uA | not judged | not judged | extracted core, divider, buffer, comparator | CI 4cd07d3 |
+| Whole ramp, 100 steps of one clock (ramp_typical) | 247.5 to 252.5 us | 250.1 us | not judged | not judged | extracted core, divider, buffer, comparator | CI 4cd07d3 |
+| VSOFT at the end of the whole ramp (ramp_landing) | 790 to 810 mV | 799.7 mV | 799.8 mV | 799.7 mV | extracted core, divider, buffer, comparator | CI 4cd07d3 |
+| Buffer phase margin, CODE = 0 and 100 (phase_margin) | at least 50 deg | 71.58 deg | 72.71 deg | 69.8 deg | extracted core, divider, buffer | CI 4cd07d3 |
+| VSOFT at the first code after power-up (startup_sink) | at most 300 mV | 121.4 mV | 99.12 mV | 154.8 mV | extracted core, divider, buffer, comparator | CI 4cd07d3 |
+| VSOFT after the ramp, after power-up (startup_final) | 790 to 810 mV | 799.7 mV | 799.8 mV | 799.7 mV | extracted core, divider, buffer, comparator | CI 4cd07d3 |
+| Model against transistors, every code above 0.4 V (model_agreement) | at most 2 mV | 0.0546 mV | 0.0494 mV | 0.0662 mV | model of extracted core, divider, buffer | CI 4cd07d3 |
+| Sequencer testbench failures (logic_failures) | 0 | 0 | not judged | not judged | RTL in Icarus | CI 4cd07d3 |
+| Unknown outputs after reset (logic_unknown) | 0 | 0 | not judged | not judged | RTL in Icarus | CI 4cd07d3 |
+| DRC, antenna and unrouted nets of the sequencer (flow_violations) | 0 | 0 | not judged | not judged | stock OpenROAD flow | CI 4cd07d3 |
+| Worst slack, slow corner, 5% derate (flow_slack_slow) | at least 0 ns | 0.2905 ns | not judged | not judged | stock OpenROAD flow | CI 4cd07d3 |
+| Worst slack, fast corner, 5% derate (flow_slack_fast) | at least 0 ns | 0.1227 ns | not judged | not judged | stock OpenROAD flow | CI 4cd07d3 |
+| Monotonic ramps of the model, 3 seeded runs of 1000 ramps, stretch (monotonic_yield) | at least 99 % | 100 % | not judged | not judged | model of extracted core, divider, buffer | CI 4cd07d3 |
+| Integrated VSOFT noise, 1 Hz to 1 MHz, stretch (noise) | at most 100 uV | 156.7 uV | 152.5 uV | 158.8 uV | extracted core, divider, buffer, comparator | CI 4cd07d3 |
+| VBN helper phase margin (helper_phase_margin) | at least 50 deg | 71.21 deg | 66.82 deg | 68.36 deg | extracted core, divider, buffer | CI 4cd07d3 |
+| DAC compliance, 20 seeds (dac_compliance) | at most 400 mV | 230.9 mV | 208.6 mV | 273.8 mV | extracted core, divider, buffer | CI 4cd07d3 |
+| Buffer unity-gain frequency (buffer_bandwidth) | at least 5 MHz | 9.865 MHz | 11.32 MHz | 8.087 MHz | extracted core, divider, buffer | CI 4cd07d3 |
+| Glitch within 1 us of each edge, START to DONE (glitch) | at most 8 mV | 2.312 mV | 1.014 mV | 5.106 mV | extracted core, divider, buffer, comparator | CI 4cd07d3 |
+| Undershoot after the last step (undershoot) | at most 2 mV | 0.4255 mV | 0.3785 mV | 0.4968 mV | extracted core, divider, buffer, comparator | CI 4cd07d3 |
+| Rising edges of PGOOD in one ramp (pgood_rises) | exactly 1 | 1 | 1 | 1 | extracted core, divider, buffer, comparator | CI 4cd07d3 |
+| VSOFT at PGOOD's rise in the ramp (pgood_in_ramp) | 628 to 652 mV | 647.5 mV | 644.7 mV | 643.3 mV | extracted core, divider, buffer, comparator | CI 4cd07d3 |
+| Rise of VSOFT within a clock of a VDDA or VDDD dip (dip_rise) | at most 12 mV | 0.004 mV | 0.0029 mV | 0.0054 mV | extracted core, divider, buffer, comparator | CI 4cd07d3 |
+| Clocks from RELEASE to DONE after a dip (dip_restart) | exactly 101 | 101 | 101 | 101 | extracted core, divider, buffer, comparator | CI 4cd07d3 |
+| VSOFT after the ramp that follows a dip (dip_final) | 790 to 810 mV | 799.7 mV | 799.8 mV | 799.7 mV | extracted core, divider, buffer, comparator | CI 4cd07d3 |
+| VDDA at which HOLD falls, 20 seeds (supply_release) | at most 2.95 V | 2.672 V | 2.735 V | 2.624 V | schematic | CI 4cd07d3 |
+| VDDA at which HOLD rises, 20 seeds (supply_hold) | at least 2.1 V | 2.543 V | 2.622 V | 2.466 V | schematic | CI 4cd07d3 |
+| Second ramp, RELEASE2 to VSOFT2 within 4 mV of its end (ramp2_time) | 247.5 to 252.5 us | 250.1 us | 250.1 us | 250.1 us | extracted core, divider, buffer, comparator | CI 4cd07d3 |
+| VSOFT2 at the end of the sequenced run (ramp2_landing) | 790 to 810 mV | 799.7 mV | 799.8 mV | 799.7 mV | extracted core, divider, buffer, comparator | CI 4cd07d3 |
+| VSOFT disturbance, first fall of SINK_EN to the end of the run (vsoft_disturbance) | at most 1 mV | 0.4379 mV | 0.3785 mV | 0.7471 mV | extracted core, divider, buffer, comparator | CI 4cd07d3 |
+| VSOFT2 before START2, read at each clock (vsoft2_before) | at most 10 mV | 5.047 mV | 4.03 mV | 6.657 mV | extracted core, divider, buffer, comparator | CI 4cd07d3 |
+| VSOFT2 step error 1 us after each code edge (settling2) | at most 1 mV | 0.2002 mV | 0.1124 mV | 0.2421 mV | extracted core, divider, buffer, comparator | CI 4cd07d3 |
+| VSOFT2 glitch within 1 us of each edge, START2 to DONE2 (glitch2) | at most 8 mV | 4.468 mV | 3.425 mV | 5.81 mV | extracted core, divider, buffer, comparator | CI 4cd07d3 |
+| VSOFT2 overshoot after its last step (overshoot2) | at most 2 mV | 0.2071 mV | 0.1468 mV | 0.3288 mV | extracted core, divider, buffer, comparator | CI 4cd07d3 |
+| VSOFT2 undershoot after its last step (undershoot2) | at most 2 mV | 0.4464 mV | 0.3891 mV | 0.5129 mV | extracted core, divider, buffer, comparator | CI 4cd07d3 |
+| Rising edges of PGOOD2 in the sequenced run (pgood2_rises) | exactly 1 | 1 | 1 | 1 | extracted core, divider, buffer, comparator | CI 4cd07d3 |
+| VSOFT2 at PGOOD2's rise (pgood2_in_ramp) | 628 to 652 mV | 647.2 mV | 644.4 mV | 642.8 mV | extracted core, divider, buffer, comparator | CI 4cd07d3 |
+| Smallest step of the whole-IP ramp above 0.4 V (ramp_step_min) | at least 4 mV | 7.963 mV | 8.533 mV | 7.306 mV | extracted core, divider, buffer, comparator | CI 4cd07d3 |
+| Largest step of the whole-IP ramp above 0.4 V (ramp_step_max) | at most 12 mV | 8.017 mV | 8.692 mV | 7.58 mV | extracted core, divider, buffer, comparator | CI 4cd07d3 |
+| Smallest VSOFT2 step above 0.4 V, 20 seeds (step2_min) | at least 4 mV | 6.631 mV | 6.964 mV | 6.376 mV | extracted core, divider, buffer | CI 4cd07d3 |
+| Largest VSOFT2 step above 0.4 V, 20 seeds (step2_max) | at most 12 mV | 9.032 mV | 9.828 mV | 8.261 mV | extracted core, divider, buffer | CI 4cd07d3 |
+| VSOFT2 at its first code, 20 seeds (first2_code) | at most 300 mV | 121.1 mV | 100.3 mV | 151.4 mV | extracted core, divider, buffer | CI 4cd07d3 |
+| VSOFT2 in DONE2, 20 seeds (final2_vsoft) | 790 to 810 mV | 796.2 mV | 796.4 mV | 796 mV | extracted core, divider, buffer | CI 4cd07d3 |
+| Quiescent current after both ramps, SEQ high (iq_seq_high) | at most 80 uA | 45.33 uA | 44.79 uA | 45.92 uA | extracted core, divider, buffer, comparator | CI 4cd07d3 |
+| Quiescent current after the ramp, SEQ low, worse supply order (iq_seq_low) | at most 80 uA | 42.12 uA | 41.59 uA | 42.7 uA | extracted core, divider, buffer, comparator | CI 4cd07d3 |
+| Buffer phase margin, CODE = 100 with RS2 into its clamp (phase_margin_rs2) | at least 50 deg | 77.11 deg | 77.63 deg | 76.26 deg | extracted core, divider, buffer | CI 4cd07d3 |
+| Largest step, drawn core's own configuration (core_step_max) | at most 12 mV | 8.016 mV | 8.636 mV | 7.449 mV | extracted core | CI 4cd07d3 |
+| Rising PGOOD trip, 20 seeds, divider's own configuration (divider_pgood_rise) | 628 to 652 mV | 642.5 mV | 642 mV | 642.2 mV | extracted divider | CI 4cd07d3 |
+| Buffer phase margin, buffer's own configuration (buffer_phase_margin) | at least 50 deg | 71.59 deg | 72.72 deg | 69.81 deg | extracted buffer | CI 4cd07d3 |
+| Rising PGOOD trip, 20 seeds, comparator's own configuration (comparator_pgood_rise) | 628 to 652 mV | 645.3 mV | 645.3 mV | 645.4 mV | extracted comparator | CI 4cd07d3 |
 
 Every row is met, except the noise stretch row, which gates nothing (section 7). All five configurations ended in SIGNOFF PASS in that run and caught their planted faults, as the README lists them.
 
@@ -114,8 +133,10 @@ The noise rows are the worse of two states, the DONE state and CODE = 50. Each i
 
 | State | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| DONE | 40.1 uV | 32.9 uV | 51.1 uV |
-| CODE = 50 | 157.0 uV | 152.7 uV | 159.1 uV |
+| DONE | 40.1 uV | 32.8 uV | 51.0 uV |
+| CODE = 50 | 156.7 uV | 152.5 uV | 158.8 uV |
+
+With SEQ high, VSOFT2 is held by its clamp from START to START2, and the vsoft2_before row reads it at the end of each of those clocks. As SELECT2 closes onto the clamped output, VSOFT2 shows a spike of a few nanoseconds, whose peak was 9.3 mV at tt, 7.7 mV at ss_cold and 11.1 mV at ff_hot in the same CI run (read from the ramp bench's tables, not a row). The VSOFT disturbance row covers the slow opening of the VSOFT select switch in DONE, START2, the whole second ramp and DONE2. In that run its worst value fell just after RELEASE2 at tt and ff_hot (10.3 and 10.4 us after DONE), where the second clamp opens and the load of RS2 on VREFB falls, and at the DONE edge at ss_cold.
 
 ### 3.3 Model Monte Carlo
 
@@ -152,21 +173,21 @@ Every DIV setting met the limits of the first channel. The steps, the glitch and
 
 ## 4. Typical curves
 
-Every curve is written by `make plots` (measure/curves.py) from the bench runs that it keeps in build/plots, and each title names the bench and corner. The runs were made by `make plots` on commit 87d6d44, outside CI, with build/plots emptied first.
+Every curve is drawn by measure/curves.py, the script of `make plots`, from the run folders of the CI run of commit 4cd07d3, and each title names the bench and corner.
 
-VSOFT from power-up at the three corners is shown below, from the ramp bench with the four drawn blocks extracted (`signoff sim signoff/divra.toml ramp --corner tt,ss_cold,ff_hot --samples 0`). The right panel shows the last steps and the landing.
+VSOFT and VSOFT2 from power-up at the three corners are shown below, from the sequenced ramp bench with the four drawn blocks extracted. VSOFT ramps first, VSOFT2 (dashed) follows after DONE, PARK and SELECT, and the right panel shows the end of the second ramp with VSOFT at rest beside it.
 
-![VSOFT against time, ramp bench at tt, ss_cold and ff_hot](ramp_corners.png)
+![VSOFT and VSOFT2 against time, ramp bench at tt, ss_cold and ff_hot](ramp_corners.png)
 
-The steps below are VSOFT(CODE - 1) - VSOFT(CODE) for every code, the band being the lowest and highest of 9 mismatch samples at tt (steps bench, extracted core, divider and buffer, `--corner tt --samples 9`). The limits of 4 and 12 mV apply where VSOFT is above 0.4 V (shaded). Near CODE = 100 the unit sinks are in triode, so the first steps are smaller.
+The steps below are VSOFT(CODE - 1) - VSOFT(CODE) for every code, the band being the lowest and highest of the 20 mismatch samples at tt (steps bench, extracted core, divider and buffer). The limits of 4 and 12 mV apply where VSOFT is above 0.4 V (shaded). Near CODE = 100 the unit sinks are in triode, so the first steps are smaller.
 
 ![Step size against code, steps bench at tt](steps_tt.png)
 
-PGOOD against its input on a 1 mV/us ramp up and down is shown below (pgood bench at tt, extracted divider and comparator). The bench printed a rise at 642.9 mV and a fall at 616.5 mV.
+PGOOD against its input on a 1 mV/us ramp up and down is shown below (mismatch seed 1 of the pgood bench at tt, extracted divider and comparator). The bench printed a rise at 641.6 mV and a fall at 615.3 mV.
 
 ![PGOOD hysteresis, pgood bench at tt](pgood_tt.png)
 
-The buffer's loop gain with RS, the DAC and the load, broken by Tian's probe, is shown below at CODE = 0 and CODE = 100 (stability bench at tt, extracted core, divider and buffer).
+The buffer's loop gain with RS, the DAC and the load, broken by Tian's probe, is shown below at CODE = 0, at CODE = 100 and at CODE = 100 with RS2 feeding the second clamp (stability bench at tt, extracted core, divider and buffer).
 
 ![Buffer loop gain and phase, stability bench at tt](stability_tt.png)
 
@@ -176,7 +197,7 @@ The output noise density of VSOFT in the DONE state and at CODE = 50 is shown be
 
 ## 5. Layout
 
-Four blocks are drawn from the kit's PCells, each by one KLayout script in layout/, and every bench that holds one of them simulates its extraction (capacitance only). The others (bias, dac_switch, dac_select, level_shifter and supply_good) are schematics. The second channel's RS2 is drawn in the core beside RS, and its comparator is a second instance of the drawn pgood_comp. Each drawn block passed the kit's DRC with zero errors and LVS against its cell in the CI run of commit 668928a, which also gives the areas below.
+Four blocks are drawn from the kit's PCells, each by one KLayout script in layout/, and every bench that holds one of them simulates its extraction (capacitance only). The others (bias, dac_switch, dac_select, level_shifter and supply_good) are schematics. The second channel's RS2 is drawn in the core beside RS, and its comparator is a second instance of the drawn pgood_comp. Each drawn block passed the kit's DRC with zero errors and LVS against its cell in the CI run of commit 4cd07d3, which also gives the areas below.
 
 | Block | Matching | Size | Area |
 |---|---|---|---|
@@ -197,15 +218,15 @@ The four blocks are shown below, as `make layout-png` draws them from build/layo
 
 ## 6. Current consumption
 
-The supply current is the sum of the currents into VDDA, VDDD, IREF and VBG. In OFF it is that of the divider, the IREF input and supply_good, 8.6 uA at tt (at 15 and at 20 us of the tt run below, after the supplies are up and before START). During the ramp the DAC's 127 units carry their full current, steered either to VSOFT or to DUMP, and the DUMP follower and the VBN helper are on. After the ramp the sink, the follower and the helper are off. The means below come from the ramp bench runs of section 4, over the RAMP state and over the last 10 us of each run.
+The supply current is the sum of the currents into VDDA, VDDD, IREF and VBG. In OFF it is that of the divider, the IREF input and supply_good. During a ramp the DAC's 127 units carry their full current, steered either to the selected output or to DUMP, and the DUMP follower and the VBN helper are on. After the ramp the sink, the follower and the helper are off. With SEQ high the second comparator and its ICMP2 copy stay on as well. With SEQ high the first ramp draws about 80 uA more, which is RS2's current into the second clamp. The table gives the mean over the first ramp (RELEASE to DONE) and over the last 10 us of the sequenced ramp bench runs of section 4, after both ramps, and the quiescent current with SEQ low from the startup bench (the worse of its two supply orders), all from the CI run of commit 4cd07d3.
 
-| Corner | In the ramp | After the ramp |
-|---|---|---|
-| tt | 173.4 uA | 42.12 uA |
-| ss_cold | 170.5 uA | 41.59 uA |
-| ff_hot | 176.1 uA | 42.69 uA |
+| Corner | In the first ramp | After both ramps, SEQ high | After the ramp, SEQ low |
+|---|---|---|---|
+| tt | 255.0 uA | 45.33 uA | 42.12 uA |
+| ss_cold | 245.8 uA | 44.79 uA | 41.59 uA |
+| ff_hot | 264.4 uA | 45.92 uA | 42.70 uA |
 
-The quiescent current row (iq) is judged at tt only, against 80 uA. The current averaged over each clock period is shown below. The sequencer's switching current at each clock edge lasts a few ns and is averaged out.
+The specification's quiescent current row (iq) is judged at tt only, against 80 uA, on the sequenced run, and the project's own rows iq_seq_high and iq_seq_low hold both cases to 80 uA at the three corners. The current averaged over each clock period is shown below. The sequencer's switching current at each clock edge lasts a few ns and is averaged out.
 
 ![Supply current, ramp bench at tt, ss_cold and ff_hot](current_corners.png)
 
@@ -213,7 +234,8 @@ The quiescent current row (iq) is judged at tt only, against 80 uA. The current 
 
 The following was not verified, or was verified only in part. Rows that are still missed stand in signoff/pending with their reasons.
 
-- The noise stretch row is missed at CODE = 50 (152.7 to 159.1 uV against 100 uV), while the DONE state stays at 51.1 uV or less. The four reference units and the bias path that feeds them set it, and the DAC copies their noise to the code's units at CODE/4. Three attempts on the bias cell reached 111.4 uV at best (design notes, section 39), and only more reference units or a filter switched in after START, both changes of the architecture, would reach 100 uV.
+- The noise stretch row is missed at CODE = 50 (152.5 to 158.8 uV against 100 uV), while the DONE state stays at 51.0 uV or less. The four reference units and the bias path that feeds them set it, and the DAC copies their noise to the code's units at CODE/4. Three attempts on the bias cell reached 111.4 uV at best (design notes, section 39), and only more reference units or a filter switched in after START, both changes of the architecture, would reach 100 uV.
+- CI takes longer than it may. The CI run of commit 4cd07d3 took 3122 s on 8 cores, against 30 minutes, and 19,783 s of user CPU time, which on a 2-core machine is about 165 minutes against CI's own 120. The whole-IP runs start only after the 60 steps runs and take about 60% of the CPU time (design notes, section 52).
 - Noise is estimated from .noise at two static states, because ngspice has no periodic noise analysis and its devices are silent in transient. Noise folded by the clocked steering and by the sequencer's edges is not included. The testbench's VBG and IREF are noiseless apart from their 100 ohm and 10 Mohm source resistances, so the noise of the bandgap and of the current reference adds to these figures. The thermal noise of the kit's rppd and of NMOS and PMOS on switches was checked against 4kTR by `make noise-check` at tt and by the `make crossings` run of design notes, section 33, at the seven crossings, with ratios of 1.000 to 1.013.
 - The whole IP was run only at tt, ss_cold and ff_hot. Each block's shortest bench was run once at seven crossings of MOS corner, supply, temperature and passives (design notes, section 33), and no whole-IP bench was run at a crossing.
 - supply_good releases HOLD at 2.402 to 2.897 V over the crossings, inside the architecture's 2.4 to 2.9 V by 2.5 and 2.8 mV (block bench outside CI, design notes, section 41). Two stacked MOS thresholds spread 0.49 V over the kit's corners, so the cell is centred in the window, and 20 mismatch seeds at each end crossing spread it by 1.3 and 1.5 mV (standard deviation). A part at the worst crossing and two standard deviations of mismatch may release a few millivolts outside the window. CI holds supply_good with 20 seeds at the three corners only, against the project's own rows of at most 2.95 V for the release and at least 2.1 V for the hold. The near-threshold dip of design review finding DR-14 was not run again on the present sizes.

@@ -308,4 +308,6 @@ The CI run of commit bbac21c took 2397 s on 8 cores with 15,596 s of user CPU ti
 - The VDDA dip deck stopped at ss_cold on a too small step (1.25e-19 s) at 152.155 us, 0.7 us into the mid-ramp dip, as HOLD forced every level shifter output low with VDDA at 2.0 V. Run again with every node saved from 150.5 us, which shortens the maximum step, it went through, and so it did with XSPICE's truncation tolerance at 1 (xtrtol = 1) in place of 3. The stop is numerical, at the instant of the stop of section 43. The VDDA dip deck now runs with xtrtol = 1, with which it went through at all three corners outside CI.
 - Seed 11 of the steps bench at ss_cold had not finished after the bench's 8 minutes, where the other 59 runs took 60 to 254 s. Run alone, it reached 115 us in 66 s and had not reached 122 us after 7 minutes, near the instant at which the forcing switch of the compliance sweep opens. At that instant the forcing switch, SINK_EN and SELECT1 also switched together, which this deck's earlier runs had shown to stop a run where edges of different sources fell a rounding error apart, so the switch now opens 2 us before SINK_EN and SELECT1 fall, a few skews apart, and VSOFT rests on VREFB when they fall, as in the sequence. The seed still ran for minutes before 125 us. With the maximum step at 80 ns or 50 ns it went through in 59 and 66 s, so the deck now holds the step to 80 ns, with which seed 1 at ss_cold took 56.9 s against 55.6 s.
 
-The CI time comes from the whole-IP runs, which start only after the 60 steps runs because signoff starts the benches in the order of their rows, and from the steps bench itself. The ramp, startup and dip runs used about 9,800 s of CPU time in that run, over 1,200 s of 8 cores, and they started 750 s into it. With the user CPU time at 15,596 s, CI cannot end within 30 minutes on 8 cores even if every core were busy throughout, and on 2 cores it would take about 130 minutes, over CI's own 120. The fix of design review finding DR-26 is therefore not enough, and CI's time stays an open item (section 53 holds the CI run after these fixes).
+The CI time comes from the whole-IP runs, which start only after the 60 steps runs because signoff starts the benches in the order of their rows, and from the steps bench itself. The ramp, startup and dip runs used about 9,800 s of CPU time in that run, over 1,200 s of 8 cores, and they started 750 s into it. With the user CPU time at 15,596 s, CI cannot end within 30 minutes on 8 cores even if every core were busy throughout, and on 2 cores it would take about 130 minutes, over CI's own 120. The fix of design review finding DR-26 is therefore not enough, and CI's time stays an open item.
+
+With both fixes, the CI run of commit 4cd07d3 passed, with every configuration at SIGNOFF PASS and every planted fault caught, but took 3122 s on 8 cores with 19,783 s of user CPU time. The VDDA dip deck at ss_cold ran 1919 s with xtrtol = 1, where at xtrtol = 3 it had stopped after 400 s at 152 us, and it ended last. The minutes of eight benches were then raised to twice their longest runs in that CI run. Bringing CI under 30 minutes needs about a third less CPU time than that run, or the whole-IP runs started before the steps runs, neither of which this work reached.
