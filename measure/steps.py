@@ -89,13 +89,13 @@ def steps_above(levels, top, name):
     return steps
 
 
-def step_figures(vsoft):
-    steps = steps_above(vsoft, START_CODE, "VSOFT")
+def step_figures(levels, top, name, suffix):
+    steps = steps_above(levels, top, name)
     return {
-        "step_min_mv": min(steps) * 1e3,
-        "step_max_mv": max(steps) * 1e3,
-        "first_mv": vsoft[START_CODE] * 1e3,
-        "final_mv": vsoft[DONE] * 1e3,
+        f"step{suffix}_min_mv": min(steps) * 1e3,
+        f"step{suffix}_max_mv": max(steps) * 1e3,
+        f"first{suffix}_mv": levels[START_CODE] * 1e3,
+        f"final{suffix}_mv": levels[DONE] * 1e3,
     }
 
 
@@ -105,13 +105,7 @@ def second_figures(vsoft2):
     if vsoft2[SECOND_TOP] > COUNTED_ABOVE:
         raise MeasureError(f"VSOFT2 at code {SECOND_TOP} is above 0.4 V, so the codes "
                            "skipped above it would count")
-    steps = steps_above(vsoft2, SECOND_TOP, "VSOFT2")
-    return {
-        "step2_min_mv": min(steps) * 1e3,
-        "step2_max_mv": max(steps) * 1e3,
-        "first2_mv": vsoft2[START_CODE] * 1e3,
-        "final2_mv": vsoft2[DONE] * 1e3,
-    }
+    return step_figures(vsoft2, SECOND_TOP, "VSOFT2", "2")
 
 
 def sweep_table(table):
@@ -148,7 +142,7 @@ def compliance(sweep):
 
 def measure(table):
     check_time(table["time"])
-    figures = step_figures(code_values(table))
+    figures = step_figures(code_values(table), START_CODE, "VSOFT", "")
     figures["compliance_mv"] = compliance(sweep_table(table))
     figures.update(second_figures(second_values(table)))
     return figures
