@@ -9,6 +9,7 @@ import sys
 
 import numpy as np
 
+from measure.steps import steps_above
 from measure.waveform import (MeasureError, check_time, crossings, mean_over, read_table,
                               report, value_at)
 
@@ -20,7 +21,6 @@ SELECT_CLOCKS = 3       # DONE edge to START2 edge, through PARK and SELECT
 SETTLE_DELAY = 1e-6
 BEFORE_EDGE = 20e-9
 LANDING_BAND = 4e-3
-COUNTED_ABOVE = 0.4
 WINDOW = 10e-6
 
 
@@ -134,9 +134,7 @@ def channel(time, vsoft, edges, start, release, done, clocks):
 
     # codes 100 to 0, each just before the edge that leaves it
     held = [value_at(time, vsoft, edges[index] - BEFORE_EDGE) for index in codes[1:]]
-    level = dict(zip(range(STEPS, -1, -1), held))
-    steps = [level[code - 1] - level[code] for code in range(1, STEPS + 1)
-             if level[code] > COUNTED_ABOVE]
+    levels = dict(zip(range(STEPS, -1, -1), held))
 
     end = time[-1]
     final = mean_over(time, vsoft, end - WINDOW, end)
@@ -156,8 +154,7 @@ def channel(time, vsoft, edges, start, release, done, clocks):
         "overshoot": max(0.0, float(np.max(after)) - final),
         "undershoot": max(0.0, final - float(np.min(settled))),
         "final": final,
-        "step_min": min(steps) if steps else None,
-        "step_max": max(steps) if steps else None,
+        "levels": levels,
     }
 
 
@@ -201,8 +198,7 @@ def measure(table):
         first = channel(time, vsoft, edges, start, release, done, clocks)
     except MeasureError as error:
         raise MeasureError(f"VSOFT: {error}") from None
-    if first["step_min"] is None:
-        raise MeasureError("VSOFT never rises above 0.4 V")
+    steps = steps_above(first["levels"], STEPS, "VSOFT")
     end = time[-1]
     supply = table["i_vdda"] + table["i_vddd"] + table["i_iref"] + table["i_vbg"]
     iq = mean_over(time, supply, end - WINDOW, end) * 1e6
@@ -212,8 +208,8 @@ def measure(table):
     figures["iq_ua"] = iq
     figures["pgood_rises"] = float(rises)
     figures["pgood_vsoft_mv"] = pgood_vsoft * 1e3
-    figures["step_min_mv"] = first["step_min"] * 1e3
-    figures["step_max_mv"] = first["step_max"] * 1e3
+    figures["step_min_mv"] = min(steps) * 1e3
+    figures["step_max_mv"] = max(steps) * 1e3
 
     # SINK_EN rises at START, and again at START2 when SEQ is high
     sink_rises = powered_crossings(time, table["sink_en"], vdda)
