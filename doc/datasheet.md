@@ -49,7 +49,7 @@ Each bit that is off is steered to a node DUMP, which a follower holds at VSOFT,
 
 PGOOD compares VSOFT with VPG (32/60 of VBG, 0.64 V). Once PGOOD is high the reference moves to VPGL (31/60 of VBG), which gives about 20 mV of hysteresis.
 
-The units, cascodes and steering are shared by both channels. The bits that are on feed a summing node, which a select pair connects to VSOFT (SELECT1) or to VSOFT2 (SELECT2), and the DUMP follower holds DUMP at that node. The select gates close in about 0.2 us and open over about 2 us, so that the channel charge of the VSOFT switch leaves through RS rather than onto the regulating VSOFT, and the PARK clock lets that edge end before SELECT2 closes. RS2 hangs from VREFB through a switch on RUN2, which closes at the first START while VSOFT is still clamped, so RS2 feeds the second clamp (about 5 mV at 78 uA) through the first ramp, and START2 adds no load step to VREFB. With SEQ low that switch stays open, no current flows in the second channel, and SELECT1 stays closed in DONE as in a single channel. RUN2 also powers the second comparator's bias copy ICMP2, and it changes only at START and in OFF.
+The units, cascodes and steering are shared by both channels. The bits that are on feed a summing node, which a select pair connects to VSOFT (SELECT1) or to VSOFT2 (SELECT2), and the DUMP follower holds DUMP at that node. The select gates close in about 0.2 us and open over about 2 us (benches/blocks/dac_select.sp, design notes, section 48), so that the channel charge of the VSOFT switch leaves through RS rather than onto the regulating VSOFT, and the PARK clock lets that edge end before SELECT2 closes. RS2 hangs from VREFB through a switch on RUN2, which closes at the first START while VSOFT is still clamped, so RS2 feeds the second clamp (VSOFT2 at 4.0 to 6.7 mV in the CI run of 4cd07d3) through the first ramp, and START2 adds no load step to VREFB. With SEQ low that switch stays open, no current flows in the second channel, and SELECT1 stays closed in DONE as in a single channel. RUN2 also powers the second comparator's bias copy ICMP2, and it changes only at START and in OFF.
 
 ## 3. Electrical characteristics
 
@@ -218,7 +218,7 @@ The four blocks are shown below, as `make layout-png` draws them from build/layo
 
 ## 6. Current consumption
 
-The supply current is the sum of the currents into VDDA, VDDD, IREF and VBG. In OFF it is that of the divider, the IREF input and supply_good. During a ramp the DAC's 127 units carry their full current, steered either to the selected output or to DUMP, and the DUMP follower and the VBN helper are on. After the ramp the sink, the follower and the helper are off. With SEQ high the second comparator and its ICMP2 copy stay on as well. With SEQ high the first ramp draws about 80 uA more, which is RS2's current into the second clamp. The table gives the mean over the first ramp (RELEASE to DONE) and over the last 10 us of the sequenced ramp bench runs of section 4, after both ramps, and the quiescent current with SEQ low from the startup bench (the worse of its two supply orders), all from the CI run of commit 4cd07d3.
+The supply current is the sum of the currents into VDDA, VDDD, IREF and VBG. In OFF it is that of the divider, the IREF input and supply_good. During a ramp the DAC's 127 units carry their full current, steered either to the selected output or to DUMP, and the DUMP follower and the VBN helper are on. After the ramp the sink, the follower and the helper are off. With SEQ high the second comparator and its ICMP2 copy stay on as well. With SEQ high the first ramp draws about 80 uA more than the single channel did (173.4 uA at tt in the CI run of 668928a), which is RS2's current into the second clamp. The table gives the mean over the first ramp (RELEASE to DONE) and over the last 10 us of the sequenced ramp bench runs of section 4, after both ramps, and the quiescent current with SEQ low from the startup bench (the worse of its two supply orders), all from the CI run of commit 4cd07d3.
 
 | Corner | In the first ramp | After both ramps, SEQ high | After the ramp, SEQ low |
 |---|---|---|---|

@@ -311,3 +311,9 @@ The CI run of commit bbac21c took 2397 s on 8 cores with 15,596 s of user CPU ti
 The CI time comes from the whole-IP runs, which start only after the 60 steps runs because signoff starts the benches in the order of their rows, and from the steps bench itself. The ramp, startup and dip runs used about 9,800 s of CPU time in that run, over 1,200 s of 8 cores, and they started 750 s into it. With the user CPU time at 15,596 s, CI cannot end within 30 minutes on 8 cores even if every core were busy throughout, and on 2 cores it would take about 130 minutes, over CI's own 120. The fix of design review finding DR-26 is therefore not enough, and CI's time stays an open item.
 
 With both fixes, the CI run of commit 4cd07d3 passed, with every configuration at SIGNOFF PASS and every planted fault caught, but took 3122 s on 8 cores with 19,783 s of user CPU time. The VDDA dip deck at ss_cold ran 1919 s with xtrtol = 1, where at xtrtol = 3 it had stopped after 400 s at 152 us, and it ended last. The minutes of eight benches were then raised to twice their longest runs in that CI run. Bringing CI under 30 minutes needs about a third less CPU time than that run, or the whole-IP runs started before the steps runs, neither of which this work reached.
+
+## 53. Smaller slips while the second channel was wired
+
+- The first sequenced ramp at tt stopped at once with "too many parameters for subcircuit type dac_select", because divra_channel still passed the complements SELECT1_N and SELECT2_N of the reviewed design's dummies, which the built cell no longer has. The instance line was mended.
+- The first run of the two-deck dip bench at tt printed a rise of 0.004 mV against the 12 mV row, and signoff took a value that far below its limit for a figure in the wrong unit and left the row unmeasured. The figure is right (VSOFT stays within a few microvolts after the dip), so the bench declares rise_mv as printed.
+- vsoft2_before_mv was first the highest VSOFT2 between START and START2 and read 9.24 mV at tt, which was the spike of section 49 and not the clamped level.
