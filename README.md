@@ -85,7 +85,7 @@ All five configurations ended in SIGNOFF PASS, and each caught its planted fault
 | Undershoot after the last step (own row) | ramp | at most 2 mV | 0.4968 mV | ff_hot | extracted core, divider, buffer, comparator | met |
 | Rising edges of PGOOD in one ramp (own row) | ramp | exactly 1 | 1 | every corner | extracted core, divider, buffer, comparator | met |
 | VSOFT at PGOOD's rise in the ramp (own row) | ramp | 628 to 652 mV | 647.5 mV | tt | extracted core, divider, buffer, comparator | met |
-| Rise of VSOFT within a clock of a VDDA or VDDD dip (own row) | dip | at most 12 mV | 0.0054 mV | ff_hot | extracted core, divider, buffer, comparator | met |
+| Rise of VSOFT in the clock after a 1.5 us dip of VDDA to 2.0 V or VDDD to 0.5 V ends, from its clamped level (own row) | dip | at most 12 mV | 0.0054 mV | ff_hot | extracted core, divider, buffer, comparator | met |
 | Clocks of the ramp after a dip, RELEASE to DONE (own row) | dip | exactly 101 | 101 | every corner | extracted core, divider, buffer, comparator | met |
 | VSOFT after the ramp that follows a dip (own row) | dip | 790 to 810 mV | 799.7 mV | ff_hot | extracted core, divider, buffer, comparator | met |
 | VDDA at which HOLD falls, 20 seeds (own row) | supply_good | at most 2.95 V | 2.735 V | ss_cold | schematic | met |

@@ -4,7 +4,7 @@ Divra ramps a regulator reference, VSOFT, from near 0 V to 0.8 V in 100 steps of
 
 ## 1. Function and pins
 
-The IP runs from a 3.0 to 3.6 V analog supply and a 1.08 to 1.32 V logic supply over -40 to 125 C. It takes its reference from a 1.2 V bandgap voltage and a 3.2 uA bias current, and its timing from a 400 kHz clock. A supply-good cell holds every analog control in its safe state until both supplies are up: it releases once VDDA is above a threshold of 2.40 to 2.90 V, with at least 100 mV of hysteresis, and VDDD above 0.77 to 0.98 V (block bench at seven corner crossings, design notes, section 41). With mismatch, CI holds its release at most 2.95 V and its hold at least 2.1 V over 20 seeds at each of the three corners of section 3. PGOOD rises once VSOFT passes 0.64 V, and DONE rises once the ramp has ended. PGOOD2 and DONE2 do the same for VSOFT2.
+The IP runs from a 3.0 to 3.6 V analog supply and a 1.08 to 1.32 V logic supply over -40 to 125 C. It takes its reference from a 1.2 V bandgap voltage and a 3.2 uA bias current, and its timing from a 400 kHz clock. A supply-good cell holds every analog control in its safe state until both supplies are up: it releases once VDDA is above a threshold of 2.40 to 2.90 V and VDDD above 0.77 to 0.98 V. These trips, and a hysteresis of 101 to 155 mV, are read on a 3.3 V/ms ramp of VDDA (block bench at seven corner crossings, design notes, sections 33 and 41). On a slower ramp the sense lags less, so the hysteresis is below 100 mV and the lowest release is slightly below 2.40 V. With mismatch, CI holds its release at most 2.95 V and its hold at least 2.1 V over 20 seeds at each of the three corners of section 3. PGOOD rises once VSOFT passes 0.64 V, and DONE rises once the ramp has ended. PGOOD2 and DONE2 do the same for VSOFT2.
 
 The pins are listed below, with the source and load that every testbench uses.
 
@@ -98,7 +98,7 @@ The table holds every row of the locked specification, the project's own rows of
 | Undershoot after the last step (undershoot) | at most 2 mV | 0.4255 mV | 0.3785 mV | 0.4968 mV | extracted core, divider, buffer, comparator | CI 4cd07d3 |
 | Rising edges of PGOOD in one ramp (pgood_rises) | exactly 1 | 1 | 1 | 1 | extracted core, divider, buffer, comparator | CI 4cd07d3 |
 | VSOFT at PGOOD's rise in the ramp (pgood_in_ramp) | 628 to 652 mV | 647.5 mV | 644.7 mV | 643.3 mV | extracted core, divider, buffer, comparator | CI 4cd07d3 |
-| Rise of VSOFT within a clock of a VDDA or VDDD dip (dip_rise) | at most 12 mV | 0.004 mV | 0.0029 mV | 0.0054 mV | extracted core, divider, buffer, comparator | CI 4cd07d3 |
+| Rise of VSOFT in the clock after a 1.5 us dip of VDDA to 2.0 V or VDDD to 0.5 V ends, from its clamped level (dip_rise) | at most 12 mV | 0.004 mV | 0.0029 mV | 0.0054 mV | extracted core, divider, buffer, comparator | CI 4cd07d3 |
 | Clocks from RELEASE to DONE after a dip (dip_restart) | exactly 101 | 101 | 101 | 101 | extracted core, divider, buffer, comparator | CI 4cd07d3 |
 | VSOFT after the ramp that follows a dip (dip_final) | 790 to 810 mV | 799.7 mV | 799.8 mV | 799.7 mV | extracted core, divider, buffer, comparator | CI 4cd07d3 |
 | VDDA at which HOLD falls, 20 seeds (supply_release) | at most 2.95 V | 2.672 V | 2.735 V | 2.624 V | schematic | CI 4cd07d3 |
@@ -238,11 +238,12 @@ The following was not verified, or was verified only in part. Rows that are stil
 - CI takes longer than it may. The CI run of commit 4cd07d3 took 3122 s on 8 cores, against 30 minutes, and 19,783 s of user CPU time, which on a 2-core machine is about 165 minutes against CI's own 120. The whole-IP runs start only after the 60 steps runs and take about 60% of the CPU time (design notes, section 52).
 - Noise is estimated from .noise at two static states, because ngspice has no periodic noise analysis and its devices are silent in transient. Noise folded by the clocked steering and by the sequencer's edges is not included. The testbench's VBG and IREF are noiseless apart from their 100 ohm and 10 Mohm source resistances, so the noise of the bandgap and of the current reference adds to these figures. The thermal noise of the kit's rppd and of NMOS and PMOS on switches was checked against 4kTR by `make noise-check` at tt and by the `make crossings` run of design notes, section 33, at the seven crossings, with ratios of 1.000 to 1.013.
 - The whole IP was run only at tt, ss_cold and ff_hot. Each block's shortest bench was run once at seven crossings of MOS corner, supply, temperature and passives (design notes, section 33), and no whole-IP bench was run at a crossing.
-- supply_good releases HOLD at 2.402 to 2.897 V over the crossings, inside the architecture's 2.4 to 2.9 V by 2.5 and 2.8 mV (block bench outside CI, design notes, section 41). Two stacked MOS thresholds spread 0.49 V over the kit's corners, so the cell is centred in the window, and 20 mismatch seeds at each end crossing spread it by 1.3 and 1.5 mV (standard deviation). A part at the worst crossing and two standard deviations of mismatch may release a few millivolts outside the window. CI holds supply_good with 20 seeds at the three corners only, against the project's own rows of at most 2.95 V for the release and at least 2.1 V for the hold. The near-threshold dip of design review finding DR-14 was not run again on the present sizes.
+- supply_good releases HOLD at 2.402 to 2.897 V over the crossings on a 3.3 V/ms ramp of VDDA, inside the architecture's 2.4 to 2.9 V by 2.5 and 2.8 mV (block bench outside CI, design notes, section 41). Two stacked MOS thresholds spread 0.49 V over the kit's corners, so the cell is centred in the window, and 20 mismatch seeds at each end crossing spread it by 1.3 and 1.5 mV (standard deviation). A part at the worst crossing and two standard deviations of mismatch may release a few millivolts outside the window. CI holds supply_good with 20 seeds at the three corners only, against the project's own rows of at most 2.95 V for the release and at least 2.1 V for the hold. The near-threshold dip of design review finding DR-14 was not run again on the present sizes.
 - Every whole-IP bench of CI runs with DIV = 0. The ramps of 500 us to 2 ms were run on transistors once, at tt with SEQ low, by `make div-sweep` (section 3.4), and at every DIV in the sequencer's testbench and the model. The second ramp was not run at DIV > 0 on transistors.
 - The sequencer is simulated as its RTL, in Icarus and through ngspice's d_cosim in the whole-IP benches. The stock flow places and routes it and reports its slack, but its netlist after the flow is not simulated, its layout is not merged with the analog cells, and the flow's own LVS fails as installed and was not run.
 - Four blocks are drawn (dac_core, divider, vref_buffer and pgood_comp). bias, dac_switch, dac_select, level_shifter and supply_good are simulated as their schematics, with estimated wire loads on the nets between blocks. dac_select's two 12 pF filters and its gate capacitors are not drawn.
 - The drawn blocks are extracted with capacitance only, by signoff's extractor alone. Wire resistance inside them is not simulated, and the 2.0 pF that the extraction gives the core's VBN to VSS has not been confirmed by a second extractor. The extractor gives each rppd body a net of its own, tied to nothing but about 2.8 fF to VSS and small couplings, so that capacitance does not load the resistors' ends as it would in silicon (design notes, section 47).
+- During a VDDA dip, before HOLD rises and clamps it, VSOFT rises by far more than 12 mV, and no row bounds that rise.
 - Rows without seeds (settling, overshoot, glitch, psrr, stability, startup and dip) were judged without mismatch. The glitch at ff_hot was also run over four mismatch seeds outside CI (5.5 to 6.2 mV, design review, finding DR-15).
 - The steps bench's operating point converges only through ngspice's transient fallback in most seeds at tt and ss_cold (18 of 20 and 20 of 20 in the CI run of 668928a), and the pgood bench starts every run from ngspice's transient operating point (design notes, section 51). The steps bench reads nothing before every block is enabled, and the pgood trip is read about 100 us after RUN rises. In the pgood bench the failing stepping was traced to the comparator's pair dummies on TAIL, which floats while RUN is low (design notes, section 46); in the steps bench the node that fails was not found.
 - The second channel is judged with SEQ high by the ramp bench at the three corners without mismatch, and by the steps bench's VSOFT2 case with 20 seeds. The startup and dip benches run with SEQ low, so no supply dip or power-up was run with SEQ high. The sequencer's testbench covers EN, SGOOD_D and RST_N in every state of the second ramp. On the analog side a loss of supply with SEQ high takes the same path as with SEQ low, HOLD forcing every level shifter to 0, but that was not simulated. The channel model, the noise bench and the psrr bench hold the first channel only.
